@@ -1,0 +1,73 @@
+# bluprim
+
+## 1 Description
+
+bluprim is a Python library of SKY130 layout primitives and the analog blocks
+built from them. Every layout is drawn layer by layer with klayout.db, and every
+schematic is written from the devices that a primitive was asked for, never
+from its drawing. The primitives are MOS finger rows, guard rings,
+interdigitated differential pairs and common-centroid current mirrors, with
+the MiM capacitor array, the complementary switch, the res_xhigh_po resistor
+and the logic gates to follow. The first block is a 1.8 V ping-pong autozero
+operational amplifier after the thesis "Design of a Low-power Precision Op Amp
+with Ping-pong Autozero Architecture". Its neighbour is a beta-multiplier
+current reference on res_xhigh_po.
+
+## 2 Use
+
+Two commands build and check everything from source.
+
+| Command | Action |
+|---------|--------|
+| `make` | builds every view of every cell under build/ (GDS and schematic netlists) |
+| `make test` | runs the pytest suite and the three `signoff run` configurations, then prints signoff/pending |
+
+`bluprim gallery` draws the gallery cells alone, and `python3 -m pytest` runs
+the tests alone.
+
+## 3 Sign-off
+
+The project needs the `signoff` command installed on the machine. It runs the
+kit's DRC decks in KLayout and Magic, LVS by Magic extraction and netgen,
+parasitic extraction, and the project's benches over the specification's
+corners and mismatch samples. A configuration is signed off only when the last
+line of its `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that every miss
+stands on the list of open items, signoff/pending, which is not a sign-off.
+
+The configurations are listed in the table below.
+
+| Configuration | Cells |
+|---------------|-------|
+| signoff/primitives.toml | the bp_* gallery |
+| signoff/bias.toml | bias_ref |
+| signoff/ppaz.toml | ppaz_amp, ppaz_half, ppaz_azswitch, ppaz_clock |
+
+Each includes its locked limits file, signoff/NAME.limits.toml, which is the
+specification and is never edited.
+
+## 4 Tools
+
+Besides `signoff`, the project uses the tools below from the machine's PATH.
+Python 3.11 with klayout and pytest is installed by .ci/run.
+
+| Tool | Use |
+|------|-----|
+| KLayout (klayout.db) | drawing, and the kit's DRC deck |
+| ngspice | benches and characterisation |
+| Magic | DRC, device and parasitic extraction |
+| netgen | LVS |
+| GNU make, patch | builds, and planted faults |
+
+The process kit is sky130A under $PDK_ROOT.
+
+## 5 Layout
+
+The source folders are listed in the table below.
+
+| Folder | Contents |
+|--------|----------|
+| bluprim/ | tech, geometry, pattern, devices, primitives, gallery and the `bluprim` command |
+| benches/ | ngspice decks, one folder for each configuration |
+| signoff/ | configurations, locked limits and the open items |
+| tests/ | pytest tests, own cases in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design documents, among them the design review |
