@@ -34,7 +34,7 @@ CELLS = {
     "bp_nfet":       lambda name: transistor(name, "nfet_01v8", 2, 0.5, 4),
     "bp_pfet":       lambda name: transistor(name, "pfet_01v8", 2, 0.5, 4),
     "bp_diffpair_p": lambda name: diffpair(name, "pfet_01v8", 2, 0.5, 4, "dABBAd/dBAABd"),
-    "bp_mirror_n":   lambda name: mirror(name, "nfet_01v8", 2, 1, 2, "dBABd/dBABd"),
+    "bp_mirror_n":   lambda name: mirror(name, "nfet_01v8", 1, 8, 2, "dBABd/dBABd/dBABd/dBABd"),
     "bp_mirror_p":   lambda name: mirror(name, "pfet_01v8", 2, 1, 2, "dABBAd"),
     "bp_pairs_p":    pairs_side_by_side,
 }
