@@ -7,7 +7,6 @@ JOBS     ?= 2
 BUILD    := build
 CONFIGS  := primitives bias ppaz
 SOURCES  := $(shell find bluprim -name '*.py')
-GALLERY  := bp_nfet bp_pfet bp_diffpair_p bp_mirror_n bp_mirror_p bp_pairs_p
 
 .PHONY: all gallery test pytest signoff pending clean
 
@@ -20,7 +19,7 @@ all: gallery
 gallery: $(BUILD)/gallery.stamp
 
 $(BUILD)/gallery.stamp: $(SOURCES)
-	$(PYTHON) -m bluprim.cli gallery --gds $(BUILD)/gds --spice $(BUILD)/spice $(GALLERY)
+	$(PYTHON) -m bluprim.cli gallery --gds $(BUILD)/gds --spice $(BUILD)/spice
 	touch $@
 
 # ------------------------------------------------------------------------------

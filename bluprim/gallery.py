@@ -11,7 +11,9 @@ from .devices.mos import transistor
 from .geometry import Canvas
 from .primitives import Primitive
 from .primitives.diffpair import diffpair
+from .primitives.logic import inv, nand2
 from .primitives.mirror import mirror
+from .primitives.switch import switch
 
 
 def pairs_side_by_side(name):
@@ -29,7 +31,10 @@ def pairs_side_by_side(name):
     return Primitive(name, top, main.ports + aux.ports, main.labels | aux.labels, main.devices + aux.devices)
 
 
-# Name, builder and its arguments
+# ------------------------------------------------------------------------------
+# Gallery cells
+# ------------------------------------------------------------------------------
+
 CELLS = {
     "bp_nfet":       lambda name: transistor(name, "nfet_01v8", 2, 0.5, 4),
     "bp_pfet":       lambda name: transistor(name, "pfet_01v8", 2, 0.5, 4),
@@ -37,7 +42,36 @@ CELLS = {
     "bp_mirror_n":   lambda name: mirror(name, "nfet_01v8", 1, 8, 2, "dBABd/dBABd/dBABd/dBABd"),
     "bp_mirror_p":   lambda name: mirror(name, "pfet_01v8", 2, 1, 2, "dABBAd"),
     "bp_pairs_p":    pairs_side_by_side,
+    "bp_switch":     lambda name: switch(name, 1, 0.15),
+    "bp_inv":        lambda name: inv(name, 1, 0.15),
+    "bp_nand2":      lambda name: nand2(name, 1, 0.15),
 }
+
+# ------------------------------------------------------------------------------
+# Size gallery: least, typical and large sizes of every primitive
+# ------------------------------------------------------------------------------
+
+SIZES = {
+    "nfet":       (lambda name, *size: transistor(name, "nfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1), "typ": (2, 0.5, 2), "large": (10, 4, 4)}),
+    "pfet":       (lambda name, *size: transistor(name, "pfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1), "typ": (2, 0.5, 2), "large": (10, 4, 4)}),
+    "diffpair_n": (lambda name, *size: diffpair(name, "nfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1, "dABBAd"), "typ": (2, 0.5, 2, "dABBAd"), "large": (5, 1, 4, "dABBAd/dBAABd")}),
+    "diffpair_p": (lambda name, *size: diffpair(name, "pfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1, "dABBAd"), "typ": (2, 0.5, 2, "dABBAd"), "large": (5, 1, 4, "dABBAd/dBAABd")}),
+    "mirror_n":   (lambda name, *size: mirror(name, "nfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1, "dABBAd"), "typ": (2, 1, 2, "dBABd/dBABd"), "large": (4, 2, 4, "dBBABBd/dBBABBd")}),
+    "mirror_p":   (lambda name, *size: mirror(name, "pfet_01v8", *size),
+                   {"min": (0.42, 0.15, 1, "dABBAd"), "typ": (2, 1, 2, "dBABd/dBABd"), "large": (4, 2, 4, "dBBABBd/dBBABBd")}),
+    "switch":     (switch, {"min": (0.84, 0.15), "typ": (2, 0.15), "large": (8, 0.3)}),
+    "inv":        (inv, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
+    "nand2":      (nand2, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
+}
+
+for primitive, (builder, sizes) in SIZES.items():
+    for label, size in sizes.items():
+        CELLS[f"bp_{primitive}_{label}"] = lambda name, builder=builder, size=size: builder(name, *size)
 
 
 def build(names, gds_folder, spice_folder):

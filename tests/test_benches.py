@@ -62,6 +62,20 @@ def test_mirror_reads_a_known_ratio_error(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Switch charge
+# ------------------------------------------------------------------------------
+
+def test_switch_reads_a_known_coupled_charge(tmp_path):
+    found = spice.run((CASES / "switch_coupled.spice").read_text() + bench("switch"), tmp_path)
+    assert found["q_fc"] == pytest.approx(-0.89955, rel=0.01)
+
+
+def test_switch_schematic_leaves_little_charge(tmp_path):
+    found = spice.run(schematic("bp_switch") + bench("switch"), tmp_path)
+    assert abs(found["q_fc"]) < 0.15
+
+
+# ------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------
 

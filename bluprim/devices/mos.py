@@ -141,20 +141,43 @@ class Row:
     gate_nets: list     # net of every finger
     levels: dict        # gate net: level of its contact bar
     size: Size
+    widths: list = None  # width of every finger where they differ; size.w is the widest
+    internal: tuple = ()  # nets of regions that join two fingers only, and take no contact
+
+    def width(self, n):
+        return self.widths[n] if self.widths else self.size.w
+
+    def band(self, n):
+        """The bottom and top of finger n's channel, centred on the row."""
+        low = snap((self.size.w - self.width(n)) / 2, "down")
+        return low, low + self.width(n)
+
+    def beside(self, place):
+        return [n for n in (place - 1, place) if 0 <= n < len(self.gates)]
+
+    def region_band(self, place):
+        """The part of a diffusion region that both fingers beside it share, where its contacts go."""
+        bands = [self.band(n) for n in self.beside(place)]
+        return max(low for low, _ in bands), min(high for _, high in bands)
 
     @property
     def clear(self):
-        """From the diffusion's top edge to the lowest poly contact."""
-        rule = tech.LICON_9_POLY_PDIFF if self.size.well else tech.LICON_14_POLY_DIFF
+        """From the diffusion's top edge to the lowest poly contact, the p+ rule for both kinds so that rows of both align."""
         metal = 2 * tech.MET1_5_MCON_ONE + tech.MET1_2_SPACE - tech.LICON_5A_DIFF
-        return max(rule, metal)
+        return max(tech.LICON_9_POLY_PDIFF, tech.LICON_14_POLY_DIFF, metal)
+
+    def inner(self, place):
+        """Width of the diffusion between fingers place - 1 and place: wider where it steps between two widths."""
+        if self.width(place - 1) == self.width(place):
+            return INNER
+        return max(INNER, tech.POLY_7_DIFF_OVERHANG + tech.POLY_4_DIFF)
 
     def gate_x(self, n):
-        return OUTER + n * (self.size.l + INNER)
+        return OUTER + n * self.size.l + sum(self.inner(place) for place in range(1, n + 1))
 
     @property
     def length(self):
-        return 2 * OUTER + len(self.gates) * self.size.l + (len(self.gates) - 1) * INNER
+        return self.gate_x(len(self.gates) - 1) + self.size.l + OUTER
 
     def contact_x(self, place):
         """Left edge of the contact column of a diffusion region."""
@@ -197,19 +220,36 @@ def draw_row(canvas, row):
     w, l = size.w, size.l
 
     # Diffusion and implant
-    canvas.rect(tech.DIFF, 0, 0, row.length, w)
+    for place in range(len(row.nets)):
+        left = 0 if place == 0 else row.gate_x(place - 1) + l
+        right = row.length if place == len(row.gates) else row.gate_x(place)
+        bottom, top = row.region_band(place)
+        canvas.rect(tech.DIFF, left, bottom, right, top)
+
+        # A wider finger's diffusion steps down short of its narrower neighbour, whose field poly needs poly.4.
+        for n in row.beside(place):
+            if row.band(n) != (bottom, top):
+                near, reach = (right, left + tech.POLY_4_DIFF) if n == place else (left, right - tech.POLY_4_DIFF)
+                low, high = row.band(n)
+                canvas.rect(tech.DIFF, min(near, reach), low, max(near, reach), high)
+    for n in range(len(row.gates)):
+        bottom, top = row.band(n)
+        canvas.rect(tech.DIFF, row.gate_x(n), bottom, row.gate_x(n) + l, top)
     grow = tech.PSDM_5A_DIFF
     canvas.rect(tech.PSDM if size.well else tech.NSDM, -grow, -grow, row.length + grow, w + grow)
 
     # Source and drain contacts
-    rows = centred(w, tech.LICON_1_SIZE, tech.LICON_2_SPACE, tech.LICON_5A_DIFF)
-    low, high = rows[0], rows[-1] + tech.LICON_1_SIZE
-    li_low, li_high = low - tech.LI_5_CONTACT_ONE, high + tech.LI_5_CONTACT_ONE
-    short = least_length(tech.LI_6_AREA, tech.LI_1_WIDTH) - (li_high - li_low)
-    if short > 0:
-        li_low, li_high = li_low - snap(short / 2, "up"), li_high + snap(short / 2, "up")
-    mcons = [low + y for y in centred(high - low, tech.MCON_1_SIZE, tech.MCON_2_SPACE)]
     for place, net in enumerate(row.nets):
+        if net in row.internal:
+            continue
+        bottom, top = row.region_band(place)
+        rows = [bottom + y for y in centred(top - bottom, tech.LICON_1_SIZE, tech.LICON_2_SPACE, tech.LICON_5A_DIFF)]
+        low, high = rows[0], rows[-1] + tech.LICON_1_SIZE
+        li_low, li_high = low - tech.LI_5_CONTACT_ONE, high + tech.LI_5_CONTACT_ONE
+        short = least_length(tech.LI_6_AREA, tech.LI_1_WIDTH) - (li_high - li_low)
+        if short > 0:
+            li_low, li_high = li_low - snap(short / 2, "up"), li_high + snap(short / 2, "up")
+        mcons = [low + y for y in centred(high - low, tech.MCON_1_SIZE, tech.MCON_2_SPACE)]
         x = row.contact_x(place)
         for y in rows:
             canvas.rect(tech.LICON, x, y, x + tech.LICON_1_SIZE, y + tech.LICON_1_SIZE)
@@ -271,6 +311,9 @@ class Array:
     ports: dict         # net: (layer, x, y) of its label
     ring: object
     centroids: dict     # letter: (x, y) in nm of its gates' mean
+    tracks: list        # (y, net) of every met2 track
+    left: int           # where the tracks start and end
+    right: int
 
 
 def plan_rows(size, pattern, nets, body):
@@ -290,12 +333,19 @@ def plan_rows(size, pattern, nets, body):
 
 
 def draw_array(canvas, size, pattern, nets, body, ring_kind=None, prefix=""):
-    """Draw the pattern's rows, their tracks, straps and guard ring, and label every net once.
+    """Draw the pattern's rows, their tracks, straps and guard ring, and label every net once."""
+    array = draw_rows(canvas, plan_rows(size, pattern, nets, body), nets, body, ring_kind, prefix)
+    check_centroids(pattern, array.centroids)
+    return array
 
-    nets gives each letter's Terminals. Rows alternate upright and mirrored, so that every two rows share one
-    set of gate tracks between them; drain and source tracks lie on the far side of each row.
+
+def draw_rows(canvas, rows, nets, body, ring_kind=None, prefix=""):
+    """Draw rows with their tracks, straps and guard ring, and label every net once.
+
+    nets gives each letter's Terminals. Rows alternate upright and mirrored, so that every two rows face
+    each other across their gate tracks; drain and source tracks lie on the far side of each row.
     """
-    rows = plan_rows(size, pattern, nets, body)
+    size = rows[0].size
     ring_kind = ring_kind or ("n" if size.well else "p")
     tracks = []          # (y, net, owner) of every met2 track; a row owns its own, a pair its gate tracks
     wiring = []          # (Drawn, placement view) of every row
@@ -333,7 +383,8 @@ def draw_array(canvas, size, pattern, nets, body, ring_kind=None, prefix=""):
             wiring.append((number, row, draw_row(view, row), view, at, mirrored))
             for n, letter in enumerate(row.gates):
                 x = row.gate_x(n) + size.l / 2
-                centre_y = at - size.w / 2 if mirrored else at + size.w / 2
+                middle = sum(row.band(n)) / 2
+                centre_y = at - middle if mirrored else at + middle
                 if letter != DUMMY:
                     centres.setdefault(letter, []).append((x, centre_y))
                 devices.append(finger_device(prefix, number, n, row, nets, body))
@@ -401,18 +452,21 @@ def draw_array(canvas, size, pattern, nets, body, ring_kind=None, prefix=""):
     for net, (layer, x, y) in ports.items():
         canvas.text(layer, net, x, y)
     centroids = {letter: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots)) for letter, spots in centres.items()}
-    check_centroids(pattern, centroids)
-    return Array(devices, ports, ring, centroids)
+    return Array(devices, ports, ring, centroids, [(y, net) for y, net, _ in tracks],
+                 (min(ends[0] for ends in straps.values()) if straps else content.left) - VIA_REACH,
+                 (max(ends[1] for ends in straps.values()) if straps else content.right) + VIA_REACH)
 
 
 def track_nets(row, nets):
-    """The source and drain nets of a row, source first."""
+    """The source and drain nets of a row that reach a track, source first."""
     sources = [nets[letter].source for letter in sorted(set(row.gates) - {DUMMY})]
-    return list(dict.fromkeys(sources + sorted(set(row.nets) - set(sources))))
+    found = dict.fromkeys(sources + sorted(set(row.nets) - set(sources)))
+    return [net for net in found if net not in row.internal]
 
 
 def gate_track_nets(row):
-    return list(dict.fromkeys(net for n, net in enumerate(row.gate_nets) if row.gates[n] != DUMMY))
+    """The row's gate nets, nearest track first in the order of their contact bars."""
+    return sorted({net for n, net in enumerate(row.gate_nets) if row.gates[n] != DUMMY}, key=row.levels.get)
 
 
 def finger_device(prefix, row_number, n, row, nets, body):
@@ -420,7 +474,7 @@ def finger_device(prefix, row_number, n, row, nets, body):
     left, right = row.nets[n], row.nets[n + 1]
     source, drain = (left, right) if letter == DUMMY or left == nets[letter].source else (right, left)
     name = f"{prefix}{'dummy' if letter == DUMMY else letter}_{row_number + 1}_{n + 1}"
-    return Device(name, row.size.model, drain, row.gate_nets[n], source, body, row.size.w, row.size.l, letter == DUMMY)
+    return Device(name, row.size.model, drain, row.gate_nets[n], source, body, row.width(n), row.size.l, letter == DUMMY)
 
 
 def check_centroids(pattern, centroids):
