@@ -8,7 +8,7 @@ BUILD    := build
 CONFIGS  := primitives bias ppaz
 SOURCES  := $(shell find bluprim -name '*.py')
 
-.PHONY: all gallery test pytest signoff pending clean
+.PHONY: all gallery check-layout test pytest pending clean
 
 all: gallery
 
@@ -23,12 +23,28 @@ $(BUILD)/gallery.stamp: $(SOURCES)
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Layout check: centroids, dummies, switches and guard rings
+# ------------------------------------------------------------------------------
+
+check-layout: $(BUILD)/gallery.stamp
+	mkdir -p $(BUILD)/check
+	status=0; \
+	for gds in $(BUILD)/gds/*.gds; do \
+	  name=$$(basename $$gds .gds); \
+	  $(PYTHON) -m bluprim.cli check-layout $$gds $(BUILD)/spice/$$name.spice --cell $$name > $(BUILD)/check/$$name.txt \
+	    || { status=1; grep '^FAIL' $(BUILD)/check/$$name.txt; }; \
+	  tail -n 1 $(BUILD)/check/$$name.txt; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: all
 	status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	for name in $(CONFIGS); do \
 	  signoff run signoff/$$name.toml -j $(JOBS) || status=1; \
 	done; \

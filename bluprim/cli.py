@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import gallery
+from . import gallery, layoutcheck, netlist
 
 
 def main(argv=None):
@@ -15,6 +15,15 @@ def main(argv=None):
     draw.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     draw.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
     draw.add_argument("--spice", default="build/spice", help="folder for CELL.spice")
+    check = commands.add_parser("check-layout", help="centroid, dummy, switch and guard-ring check of a GDS")
+    check.add_argument("gds", help="the layout")
+    check.add_argument("netlist", help="the cell's .subckt")
+    check.add_argument("--cell", help="the cell to check (default: the GDS's one top cell)")
+    expand = commands.add_parser("expand", help="expand the bluprim symbols of an xschem netlist into kit devices")
+    expand.add_argument("source", help="netlist as xschem wrote it")
+    expand.add_argument("target", help="netlist to write")
+    symbols = commands.add_parser("symbols", help="write the xschem symbol of every bluprim primitive")
+    symbols.add_argument("folder", nargs="?", default="xschem/bluprim", help="folder for NAME.sym")
     args = parser.parse_args(argv)
 
     if args.command == "gallery":
@@ -22,6 +31,15 @@ def main(argv=None):
         if unknown := [name for name in names if name not in gallery.CELLS]:
             parser.error(f"no gallery cell {' '.join(unknown)}")
         gallery.build(names, args.gds, args.spice)
+    elif args.command == "check-layout":
+        return layoutcheck.main([args.gds, args.netlist] + (["--cell", args.cell] if args.cell else []))
+    elif args.command == "expand":
+        try:
+            netlist.expand_file(args.source, args.target)
+        except netlist.NetlistError as error:
+            parser.exit(1, f"bluprim expand: {error}\n")
+    elif args.command == "symbols":
+        netlist.write_symbols(args.folder)
     return 0
 
 

@@ -8,8 +8,10 @@ import klayout.db as db
 
 from . import tech
 from .devices.mos import transistor
+from .devices.rxhigh import resistor
 from .geometry import Canvas
 from .primitives import Primitive
+from .primitives.caparray import caparray, hold_pair
 from .primitives.diffpair import diffpair
 from .primitives.logic import inv, nand2
 from .primitives.mirror import mirror
@@ -45,6 +47,8 @@ CELLS = {
     "bp_switch":     lambda name: switch(name, 1, 0.15),
     "bp_inv":        lambda name: inv(name, 1, 0.15),
     "bp_nand2":      lambda name: nand2(name, 1, 0.15),
+    "bp_rxhigh":     lambda name: resistor(name, 0.35, 5, 4),
+    "bp_mimarray":   hold_pair,
 }
 
 # ------------------------------------------------------------------------------
@@ -67,6 +71,9 @@ SIZES = {
     "switch":     (switch, {"min": (0.84, 0.15), "typ": (2, 0.15), "large": (8, 0.3)}),
     "inv":        (inv, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
     "nand2":      (nand2, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
+    "rxhigh":     (resistor, {"min": (0.35, 0.5, 1), "typ": (1.41, 5, 2), "large": (0.69, 50, 5)}),
+    "mim":        (caparray, {"min": (1, "dddd/dABd/dBAd/dddd"), "typ": (2, "dddd/dABd/dBAd/dddd"),
+                              "large": (5, "dddddddddd/" + "dABBAABBAd/dBAABBAABd/" * 4 + "dddddddddd")}),
 }
 
 for primitive, (builder, sizes) in SIZES.items():

@@ -125,3 +125,65 @@ MET2_6_AREA            = 67600   # nm2
 # Contacts in a ring sit at this pitch or closer, and never in its corners,
 # where the enclosure in one direction (licon.7, li.5, met1.5) is lost.
 RING_CONTACT_PITCH     = 500
+
+# ------------------------------------------------------------------------------
+# Poly resistors (res_xhigh_po)
+# ------------------------------------------------------------------------------
+
+# Magic reads URPM poly as res_xhigh_po and RPM poly as res_high_po, so the
+# 2 kohm/sq device is drawn on URPM. Magic reports l over the POLYRES marker,
+# which reaches into both heads: the body plus 2 * POLYRES_RES_HEAD.
+
+POLYRES                = (66, 13)
+URPM                   = (79, 20)
+RES_XHIGH_MODEL        = "sky130_fd_pr__res_xhigh_po"
+RES_XHIGH_WIDTHS       = (350, 690, 1410, 2850, 5730)   # the only widths the kit models
+RES_XHIGH_BODY_MIN     = 500     # the kit's least body length
+LICON_1C_RES_HEAD      = 2160    # poly head beyond the body (licon.1c + li.5)
+POLYRES_RES_HEAD       = 80      # POLYRES reach into each head
+LICON_1B_RES_SLOT      = 190     # slot width
+LICON_1C_RES_SLOT      = 2000    # slot length
+RES_SLOT_SPACE         = 520     # as Magic writes them; licon.2b allows 350
+URPM_1A_WIDTH          = 1270
+URPM_2_SPACE           = 840
+URPM_3_RES             = 200     # urpm enclosure of the resistor's poly
+NPC_RES_POLY           = 95      # npc enclosure of the resistor's poly
+PSDM_RES_POLY          = 125     # psdm enclosure of the resistor's poly
+PSDM_1_SPACE           = 380
+POLY_9_RES_DIFF        = 480     # poly resistor to diffusion or tap
+
+# ------------------------------------------------------------------------------
+# MiM capacitors (cap_mim_m3_1)
+# ------------------------------------------------------------------------------
+
+# CAPM over MET3 is the capacitor; its top plate is reached through VIA3 on
+# MET4. Magic grows a VIA3 over CAPM to 0.32 um, so the 0.2 um squares sit on
+# the 0.4 um pitch of via3.1 plus via3.2 and no closer.
+
+MET3                   = (70, 20)
+MET3_LABEL             = (70, 5)
+VIA3                   = (70, 44)
+MET4                   = (71, 20)
+MET4_LABEL             = (71, 5)
+CAPM                   = (89, 44)
+MIM_MODEL              = "sky130_fd_pr__cap_mim_m3_1"
+CAPM_1_WIDTH           = 1000
+CAPM_2A_SPACE          = 840
+CAPM_2B_PLATE_SPACE    = 1200    # between bottom plates, unless one met3 joins them
+CAPM_3_MET3            = 140     # met3 enclosure of capm
+CAPM_4_VIA3            = 140     # capm enclosure of via3
+CAPM_5_VIA3_SPACE      = 140     # capm to a via3 outside it
+CAPM_11_MET3_SPACE     = 1340    # capm to unrelated met3, Magic's value; the KLayout deck's is 500
+VIA3_1_SIZE            = 200
+VIA3_2_SPACE           = 200
+VIA3_4_MET3            = 60
+VIA3_5_MET3_ONE        = 90
+MET3_1_WIDTH           = 300
+MET3_2_SPACE           = 300
+MET3_3D_WIDE_SPACE     = 400     # to met3 wider than 3 um
+MET3_6_AREA            = 240000  # nm2
+MET4_1_WIDTH           = 300
+MET4_2_SPACE           = 300
+MET4_3_VIA3            = 65
+MET4_4A_AREA           = 240000  # nm2
+MET4_5B_WIDE_SPACE     = 400     # to met4 wider than 3 um

@@ -64,9 +64,10 @@ stands in the project.
        pairs' rings are tied to their common source.
      - The layout check passes a pair whose ring is tied to its common source
        and fails the same pair with its ring tied to VDD.
-     - Open. The layout check is not built (unbuilt:layout_check). The
-       gallery cells bp_diffpair_p and bp_pairs_p already tie each n-well ring
-       to its pair's common source, and LVS passes them so.
+     - Covered. tests/test_layoutcheck.py passes the pair whose ring is tied
+       to S and fails it with the ring tied to VDD, and `make check-layout`
+       passes bp_diffpair_p and bp_pairs_p, whose n-well rings are tied to
+       their pairs' common sources.
 
 2 Second review
 ===============

@@ -1,0 +1,645 @@
+# ==============================================================================
+# layoutcheck.py             Centroid, dummy, switch and guard-ring check of a GDS
+# ==============================================================================
+
+# The check reads the drawn geometry and the cell's schematic only; it never
+# sees the generator's placement data, so a generator fault cannot hide itself.
+
+import argparse
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+
+MOS_MODELS = set(tech.MODEL.values())
+MOS_NAME   = re.compile(r"__[np]fet_")          # a kit MOS model, drawn or not
+TOLERANCE  = 1e-6                                # nm, for sums of half nm
+
+
+class InputError(Exception):
+    """A file the check cannot read: missing, garbled, or naming no cell or device."""
+
+    def __init__(self, path, fault):
+        super().__init__(f"{path}: {fault}")
+
+
+# ------------------------------------------------------------------------------
+# Schematic netlist
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Schematic:
+    """One MOS instance of the .subckt, with its nets in upper case."""
+
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: int
+    l: int
+
+    @property
+    def dummy(self):
+        return self.drain == self.source
+
+
+def length(text, path, number):
+    """A w= or l= value in um, as whole nm."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(path, f"line {number}: {text!r} is not a length in um") from None
+    return int(round(value * 1000))
+
+
+def read_netlist(path, cell):
+    """The MOS devices of the .subckt named cell, and the count of other kit devices skipped."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(path, "no such netlist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(path, f"not a readable netlist ({error})") from None
+
+    # Continuation lines
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    found, inside, skipped, subckts = None, None, 0, []
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2 and inside is None:
+            inside = words[1]
+            subckts.append(inside)
+            if inside.lower() == cell.lower():
+                found = []
+        elif keyword == ".ends" and inside is not None:
+            inside = None
+        elif keyword.startswith("x") and inside is not None:
+            if inside.lower() != cell.lower():
+                continue
+            device = parse_instance(words, path, number)
+            if device is None:
+                skipped += 1
+            else:
+                found.append(device)
+        else:
+            raise InputError(path, f"line {number} is not read by the layout check: {line[:60]!r}")
+    if inside is not None:
+        raise InputError(path, f".subckt {inside} has no .ends")
+    if found is None:
+        shown = " ".join(subckts) or "none"
+        raise InputError(path, f"no .subckt {cell} (subcircuits found: {shown})")
+    if not found and not skipped:
+        raise InputError(path, f".subckt {cell} has no device")
+    return found, skipped
+
+
+def parse_instance(words, path, number):
+    """A Schematic for a MOS line, None for another kit device."""
+    first = next((n for n, word in enumerate(words) if "=" in word), len(words))
+    if first < 2:
+        raise InputError(path, f"line {number}: {words[0]} names no model")
+    model, nets = words[first - 1], words[1:first - 1]
+    if model not in MOS_MODELS:
+        if MOS_NAME.search(model):
+            raise InputError(path, f"line {number}: the MOS model {model} is not one the check extracts")
+        return None
+    values = {}
+    for word in words[first:]:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise InputError(path, f"line {number}: {word!r} is not a key=value parameter")
+        values[key.lower()] = value
+    if len(nets) != 4 or "w" not in values or "l" not in values:
+        raise InputError(path, f"line {number}: a MOS line needs drain, gate, source, body, model, w= and l=")
+    drain, gate, source, body = (net.upper() for net in nets)
+    return Schematic(words[0][1:], model, drain, gate, source, body,
+                     length(values["w"], path, number), length(values["l"], path, number))
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def read_layout(path, name=None):
+    """The layout and its named cell (or its one top cell), flattened, with only the top cell's labels."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, "no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(path, f"not a readable GDS ({str(error).splitlines()[0]})") from None
+    if name is None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise InputError(path, f"has {len(tops)} top cells ({' '.join(tops) or 'none'}); name one with --cell")
+        name = tops[0]
+    cell = layout.cell(name)
+    if cell is None:
+        raise InputError(path, f"has no cell {name}")
+
+    # Labels of the top cell alone, moved to fresh layers before flattening
+    labels = {}
+    for layer in (tech.LI_LABEL, tech.MET1_LABEL, tech.MET2_LABEL):
+        fresh = layout.layer()
+        source = layout.find_layer(*layer)
+        if source is not None:
+            for shape in cell.shapes(source).each(db.Shapes.STexts):
+                cell.shapes(fresh).insert(shape)
+        labels[layer] = fresh
+    cell.flatten(True)
+    return layout, cell, labels
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Finger:
+    """One extracted gate finger: model, W and L in nm, net keys, gate box and diffusion."""
+
+    model: str
+    w: int
+    l: int
+    drain: str
+    gate: str
+    source: str
+    box: db.Box
+    band: int = -1       # index of the merged diffusion polygon under it
+    ring: int = -1       # index of the innermost closed ring around it
+
+    @property
+    def dummy(self):
+        return self.drain == self.source
+
+    @property
+    def x(self):
+        return (self.box.left + self.box.right) / 2
+
+    @property
+    def y(self):
+        return (self.box.bottom + self.box.top) / 2
+
+    @property
+    def centre(self):
+        return self.box.center()
+
+    @property
+    def ends(self):
+        return frozenset((self.drain, self.source))
+
+    @property
+    def extent(self):
+        return self.box.bottom, self.box.top
+
+
+@dataclasses.dataclass
+class Ring:
+    """A closed ring: its tap polygon, the hole in it, and the name of the tap's net."""
+
+    polygon: db.Polygon
+    hole: db.Polygon
+    net: str             # the tap's net name, "" where unlabelled
+
+    @property
+    def where(self):
+        return at(self.polygon.bbox().center())
+
+
+def labelled(key):
+    return not key.startswith("$")
+
+
+def net_key(net):
+    """Nets are matched by name, so that one label on two pieces names one net; unlabelled nets keep their own."""
+    if net is None:
+        return "$unconnected"
+    return net.name.upper() if net.name else net.expanded_name()
+
+
+def extract(layout, cell, labels):
+    """The extractor, its tap layer, the gate fingers and the merged tap polygons of the flattened cell."""
+
+    # The nfets' bulk: a box over the whole cell, less the n-well
+    bulk = layout.layer()
+    cell.shapes(bulk).insert(cell.bbox().enlarged(1000, 1000))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(spec, name):
+        return l2n.make_layer(layout.layer(*spec), name)
+
+    nwell     = layer(tech.NWELL, "nwell")
+    diff      = layer(tech.DIFF, "diff")
+    tap       = layer(tech.TAP, "tap")
+    poly      = layer(tech.POLY, "poly")
+    licon     = layer(tech.LICON, "licon")
+    li        = layer(tech.LI, "li")
+    mcon      = layer(tech.MCON, "mcon")
+    met1      = layer(tech.MET1, "met1")
+    via       = layer(tech.VIA1, "via")
+    met2      = layer(tech.MET2, "met2")
+    nsdm      = layer(tech.NSDM, "nsdm")
+    psdm      = layer(tech.PSDM, "psdm")
+    substrate = l2n.make_layer(bulk, "substrate") - nwell
+    texts = {spec: l2n.make_text_layer(index, f"text_{spec[0]}") for spec, index in labels.items()}
+
+    # Devices
+    gate = poly & diff
+    ngate, pgate = (gate & nsdm) - nwell, gate & psdm & nwell
+    nsd, psd = ((diff - poly) & nsdm) - nwell, (diff - poly) & psdm & nwell
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor(tech.MODEL["nfet_01v8"]),
+                        {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor(tech.MODEL["pfet_01v8"]),
+                        {"SD": psd, "G": pgate, "P": poly, "W": nwell})
+
+    # Connectivity
+    for region in (nsd, psd, tap, poly, licon, li, mcon, met1, via, met2, nwell, substrate):
+        l2n.connect(region)
+    for lower, upper in ((nsd, licon), (psd, licon), (tap, licon), (poly, licon), (licon, li),
+                         (li, mcon), (mcon, met1), (met1, via), (via, met2)):
+        l2n.connect(lower, upper)
+    for spec, metal in ((tech.LI_LABEL, li), (tech.MET1_LABEL, met1), (tech.MET2_LABEL, met2)):
+        l2n.connect(metal, texts[spec])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+
+    # Gate box of every device
+    boxes = {}
+    if circuit is not None:
+        for net in circuit.each_net():
+            for terminal in net.each_terminal():
+                if terminal.terminal_def().name == "G":
+                    shapes = db.Region()
+                    for region in l2n.shapes_of_terminal(terminal).values():
+                        shapes += region
+                    boxes[terminal.device().id()] = shapes.bbox()
+
+    # Fingers, with nets keyed by name
+    fingers = []
+    for device in (circuit.each_device() if circuit is not None else []):
+        nets = {name: net_key(device.net_for_terminal(name)) for name in ("D", "G", "S")}
+        fingers.append(Finger(device.device_class().name, int(round(device.parameter("W") * 1000)),
+                              int(round(device.parameter("L") * 1000)), nets["D"], nets["G"], nets["S"],
+                              boxes[device.id()]))
+    fingers.sort(key=lambda finger: (finger.box.left, finger.box.bottom))
+
+    # Diffusion under each finger
+    bands = list(db.Region(cell.begin_shapes_rec(layout.layer(*tech.DIFF))).merged().each())
+    for finger in fingers:
+        finger.band = next((n for n, polygon in enumerate(bands) if polygon.inside(finger.centre)), -1)
+
+    # Tap polygons
+    taps = sorted(db.Region(cell.begin_shapes_rec(layout.layer(*tech.TAP))).merged().each(),
+                  key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    return l2n, tap, fingers, taps
+
+
+def extraction_faults(l2n):
+    """Every warning or error of the extractor, such as a gate it ignored, as a finding."""
+    findings = []
+    for entry in l2n.each_log_entry():
+        if entry.severity in (db.Severity.Warning, db.Severity.Error):
+            where = f" at {at(entry.geometry.bbox().center() * 1000)}" if entry.geometry.num_points() else ""
+            findings.append(Finding(False, "extract", f"{entry.message}{where}"))
+    return findings
+
+
+def inner_point(polygon):
+    """A point inside a polygon, for probing its net."""
+    piece = next(db.Region(polygon).decompose_convex_to_region().each())
+    points = list(piece.each_point_hull())
+    return db.Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
+
+
+def open_ring_gap(polygon):
+    """Where a holeless tap polygon shaped as a ring with a side left out has its gap, or None.
+
+    Such a polygon's bounding box less the polygon is one piece, spanning more than half the box each way,
+    that reaches exactly one side of the box: the gap. A side cut in its middle is found the same way.
+    """
+    if polygon.holes() or polygon.is_box():
+        return None
+    outer = polygon.bbox()
+    notch = list((db.Region(outer) - db.Region(polygon)).each())
+    if len(notch) != 1:
+        return None
+    inside = notch[0].bbox()
+    if 2 * inside.width() <= outer.width() or 2 * inside.height() <= outer.height():
+        return None
+    edges = {"left":   db.Box(outer.left, outer.bottom, outer.left + 1, outer.top),
+             "right":  db.Box(outer.right - 1, outer.bottom, outer.right, outer.top),
+             "bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + 1),
+             "top":    db.Box(outer.left, outer.top - 1, outer.right, outer.top)}
+    reached = {side: (db.Region(notch[0]) & db.Region(edge)).bbox() for side, edge in edges.items()}
+    reached = {side: box for side, box in reached.items() if not box.empty()}
+    if len(reached) != 1:
+        return None
+    (side, gap), = reached.items()
+    middle = gap.center()
+    return {"left": db.Point(outer.left, middle.y), "right": db.Point(outer.right, middle.y),
+            "bottom": db.Point(middle.x, outer.bottom), "top": db.Point(middle.x, outer.top)}[side]
+
+
+# ------------------------------------------------------------------------------
+# Reporting
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Finding:
+    """One line of the report."""
+
+    passed: bool
+    check: str
+    text: str
+
+    def line(self):
+        return f"{'PASS' if self.passed else 'FAIL'} {self.check}: {self.text}"
+
+
+def um(value):
+    """A length in nm written in um, to the nm, or to the half nm where a mean falls there."""
+    text = f"{value / 1000:.4f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def at(point):
+    return f"({um(point.x)}, {um(point.y)})"
+
+
+def at_xy(x, y):
+    return f"({um(x)}, {um(y)})"
+
+
+def count(number, word):
+    return f"{number} {word}{'' if number == 1 else 's'}"
+
+
+def short(model):
+    return model.split("__")[-1]
+
+
+def set_name(model, w, l, ring, rings):
+    place = f"in ring at {rings[ring].where}" if ring >= 0 else "outside every closed ring"
+    return f"{short(model)} W {um(w).rstrip('0').rstrip('.')} L {um(l).rstrip('0').rstrip('.')} {place}"
+
+
+def group_name(key):
+    gate, ends = key[4], sorted(key[5])
+    return f"{ends[0]}/{gate}/{ends[-1]}"
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def matched_sets(fingers, schematic):
+    """The groups of one ring (model, W, L, gate, and drain and source either way) that share model, W and L, by set.
+
+    A set is matched only where the schematic lists dummies of its model, W and L: a logic gate's like devices
+    are not matched, while a matched primitive whose drawing lost its dummies still is.
+    """
+    groups = {}
+    for finger in fingers:
+        if not finger.dummy:
+            groups.setdefault((finger.ring, finger.model, finger.w, finger.l, finger.gate, finger.ends), []).append(finger)
+    sets = {}
+    for key, members in groups.items():
+        sets.setdefault(key[:4], {})[key] = members
+    dummies = {(device.model, device.w, device.l) for device in schematic if device.dummy}
+    order = sorted(sets, key=lambda key: (key[0], short(key[1]), key[2], key[3]))
+    return {key: sets[key] for key in order if len(sets[key]) > 1 and key[1:] in dummies}
+
+
+def check_centroids(sets, rings):
+    """Each group's centroid against the others of its set, worst by x and by y."""
+    findings, worst = [], None
+    for (ring, model, w, l), groups in sets.items():
+        centres = [(sum(f.x for f in members) / len(members), sum(f.y for f in members) / len(members))
+                   for members in groups.values()]
+        xs, ys = [x for x, _ in centres], [y for _, y in centres]
+        apart = (max(xs) - min(xs), max(ys) - min(ys))
+        passed = all(value <= tech.GRID + TOLERANCE for value in apart)
+        worst = apart if worst is None else (max(worst[0], apart[0]), max(worst[1], apart[1]))
+        names = ", ".join(group_name(key) for key in sorted(groups, key=group_name))
+        findings.append(Finding(passed, "centroid",
+                                f"{set_name(model, w, l, ring, rings)}, {len(groups)} groups ({names}) centred at "
+                                f"{at_xy(sum(xs) / len(xs), sum(ys) / len(ys))}: worst offset x {apart[0]:.1f} nm, "
+                                f"y {apart[1]:.1f} nm (limit {tech.GRID} nm)"))
+    return findings, worst
+
+
+def check_rows(sets, fingers, rings):
+    """Every row of a matched set starts and ends with a dummy on the same diffusion band."""
+    findings = []
+    for (ring, model, w, l), groups in sets.items():
+        members = [finger for group in groups.values() for finger in group]
+        rows = {}
+        for finger in members:
+            rows.setdefault((finger.band, finger.extent), []).append(finger)
+        for (band, extent), gates in sorted(rows.items(), key=lambda item: item[0][1]):
+            beside = [f for f in fingers if f.dummy and f.ring == ring and f.band == band and f.extent == extent]
+            row = sorted(gates + beside, key=lambda finger: finger.x)
+            missing = [side for side, finger in (("left", row[0]), ("right", row[-1])) if not finger.dummy]
+            where = f"row at y {um(extent[0])} to {um(extent[1])} um of {set_name(model, w, l, ring, rings)}"
+            if missing:
+                ends = {"left": row[0], "right": row[-1]}
+                spots = " and ".join(f"{side} at {at(ends[side].centre)}" for side in missing)
+                findings.append(Finding(False, "dummies", f"{where} has no dummy at its {spots}"))
+            else:
+                findings.append(Finding(True, "dummies", f"{where}: {len(gates)} gates between "
+                                                         f"{len(row) - len(gates)} dummies, one at each end"))
+    return findings
+
+
+def check_switches(fingers, schematic):
+    """Each nfet and pfet on one pair of source and drain nets has half-size dummies on its hold net."""
+    findings = []
+    active = [f for f in fingers if not f.dummy]
+    pairs = {}
+    for finger in active:
+        pairs.setdefault(finger.ends, {}).setdefault(finger.model, []).append(finger)
+    nfet, pfet = tech.MODEL["nfet_01v8"], tech.MODEL["pfet_01v8"]
+    for ends, halves in sorted(pairs.items(), key=lambda item: sorted(item[0])):
+        if nfet not in halves or pfet not in halves:
+            continue
+        n_side, p_side = halves[nfet], halves[pfet]
+        name = f"switch between {' and '.join(sorted(ends))} at {at(n_side[0].centre)}"
+        gates = {model: {f.gate for f in side} for model, side in ((nfet, n_side), (pfet, p_side))}
+        if any(len(found) != 1 for found in gates.values()):
+            findings.append(Finding(False, "switch", f"{name}: its fingers of one kind have gates on several nets"))
+            continue
+        # The hold side is where the schematic puts dummies on the switch's phases
+        phases = {*gates[nfet], *gates[pfet]}
+        hold = sorted({device.drain for device in schematic if device.dummy and device.gate in phases} & ends)
+        if len(hold) != 1:
+            fault = "lists no dummy on either side" if not hold else "lists dummies on both sides"
+            findings.append(Finding(False, "switch", f"{name}: the schematic {fault}, so its hold side is unknown"))
+            continue
+        hold = hold[0]
+        faults = []
+        for model, side, gate in ((nfet, n_side, *gates[pfet]), (pfet, p_side, *gates[nfet])):
+            wanted = sum(f.w for f in side)
+            lengths = {f.l for f in side}
+            dummies = [f for f in fingers if f.dummy and f.model == model and f.drain == hold and f.gate == gate]
+            width = sum(f.w for f in dummies)
+            drawn = {f.l for f in dummies}
+            if 2 * width != wanted or drawn != lengths:
+                shown = f"W {um(width)} um" + (f", L {' '.join(um(l) for l in sorted(drawn))} um" if dummies else "")
+                faults.append(f"{short(model)} dummy on {hold} with gate {gate} has {shown}, "
+                              f"wants W {um(wanted / 2)} um, L {' '.join(um(l) for l in sorted(lengths))} um")
+        if faults:
+            findings.append(Finding(False, "switch", f"{name}: " + "; ".join(faults)))
+        else:
+            findings.append(Finding(True, "switch", f"{name}: half-size nfet and pfet dummies on the hold net {hold}"))
+    return findings
+
+
+def same_device(finger, device, named):
+    """Whether a finger may be the schematic device: one model, and nets alike by name, source and drain either way.
+
+    An unlabelled net of the layout, such as the inner node of a series stack, stands for any schematic net
+    that the layout labels nowhere.
+    """
+    def alike(key, net):
+        return key == net or (not labelled(key) and net not in named)
+
+    if finger.model != device.model or not alike(finger.gate, device.gate):
+        return False
+    return ((alike(finger.drain, device.drain) and alike(finger.source, device.source))
+            or (alike(finger.drain, device.source) and alike(finger.source, device.drain)))
+
+
+def check_rings(taps, rings, fingers, schematic, named):
+    """Every tap polygon that is a ring is closed, every device lies in one, and each is tied to its devices' body."""
+    findings = []
+
+    # Tap shapes
+    for polygon in taps:
+        gap = open_ring_gap(polygon)
+        if gap is not None:
+            findings.append(Finding(False, "ring", f"guard ring open at {at(gap)}"))
+        elif polygon.holes() > 1:
+            findings.append(Finding(False, "ring", f"tap at {at(polygon.bbox().center())} has {polygon.holes()} holes, "
+                                                   "not one closed ring"))
+
+    # Devices outside every closed ring
+    outside = [f for f in fingers if f.ring < 0]
+    if outside:
+        findings.append(Finding(False, "ring", f"{count(len(outside), 'device')} in no closed ring, the first at "
+                                               f"{at(outside[0].centre)}"))
+
+    # Ties against the schematic's bodies
+    cache = {}
+    for finger in fingers:
+        key = (finger.model, finger.gate, finger.ends)
+        if key not in cache:
+            cache[key] = {device.body for device in schematic if same_device(finger, device, named)}
+    for number, ring in enumerate(rings):
+        inside = [f for f in fingers if f.ring == number]
+        name = f"closed ring at {ring.where}"
+        if not inside:
+            findings.append(Finding(bool(ring.net), "ring", f"{name}, tied to {ring.net or 'no labelled net'}, "
+                                                            "encloses no device"))
+            continue
+        unknown = [f for f in inside if not cache[(f.model, f.gate, f.ends)]]
+        wanted = set().union(*(cache[(f.model, f.gate, f.ends)] for f in inside))
+        if unknown:
+            first = unknown[0]
+            findings.append(Finding(False, "ring", f"{name}: {count(len(unknown), 'device')} of its {len(inside)} match "
+                                                   f"no schematic device by drain, gate and source, the first "
+                                                   f"{first.drain}/{first.gate}/{first.source} at {at(first.centre)}"))
+        if not wanted:
+            continue
+        if len(wanted) > 1:
+            findings.append(Finding(False, "ring", f"{name}: the schematic gives its devices the bodies "
+                                                   f"{' and '.join(sorted(wanted))}, which one ring cannot tie"))
+        elif ring.net.upper() != next(iter(wanted)):
+            findings.append(Finding(False, "ring", f"{name} is tied to {ring.net or 'no labelled net'}, but the schematic "
+                                                   f"gives its {count(len(inside), 'device')} the body {next(iter(wanted))}"))
+        else:
+            findings.append(Finding(True, "ring", f"{name} is tied to {ring.net}, the body of its "
+                                                  f"{count(len(inside), 'device')}"))
+    return findings
+
+
+# ------------------------------------------------------------------------------
+# Whole check
+# ------------------------------------------------------------------------------
+
+def check(gds, netlist, cell=None):
+    """The findings of every check on the cell, and the last line; raises InputError on unreadable input."""
+    layout, top, labels = read_layout(gds, cell)
+    schematic, skipped = read_netlist(netlist, top.name)
+    l2n, tap_layer, fingers, taps = extract(layout, top, labels)
+    if not fingers and schematic:
+        raise InputError(gds, f"cell {top.name} has no MOS device, where the schematic lists {len(schematic)}")
+    if not fingers and not taps:
+        raise InputError(gds, f"cell {top.name} has no MOS device and no guard ring, so nothing to check")
+
+    # Closed rings and the devices in each
+    rings = []
+    for polygon in taps:
+        if polygon.holes() == 1:
+            hole = db.Polygon(list(polygon.each_point_hole(0)))
+            net = l2n.probe_net(tap_layer, inner_point(polygon))
+            rings.append(Ring(polygon, hole, net.name if net is not None else ""))
+    for finger in fingers:
+        around = [n for n, ring in enumerate(rings) if ring.hole.inside(finger.centre)]
+        if around:
+            finger.ring = min(around, key=lambda n: rings[n].hole.area())
+
+    sets = matched_sets(fingers, schematic)
+    findings, worst = check_centroids(sets, rings)
+    findings += check_rows(sets, fingers, rings)
+    findings += check_switches(fingers, schematic)
+    named = {net for finger in fingers for net in (finger.drain, finger.gate, finger.source) if labelled(net)}
+    findings += check_rings(taps, rings, fingers, schematic, named)
+    findings += extraction_faults(l2n)
+
+    failed = sum(not finding.passed for finding in findings)
+    spread = f"worst centroid offset x {worst[0]:.1f} nm, y {worst[1]:.1f} nm" if worst else "no matched set"
+    others = f", {count(skipped, 'other kit device')} not checked" if skipped else ""
+    last = (f"{'FAIL' if failed else 'PASS'} {top.name}: {failed} of {len(findings)} findings fail; "
+            f"{count(len(fingers), 'device')}, {count(len(rings), 'closed ring')}, {spread}{others}")
+    return findings, last
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bluprim check-layout",
+                                     description="centroid, dummy, switch and guard-ring check of a GDS")
+    parser.add_argument("gds", help="the layout")
+    parser.add_argument("netlist", help="the cell's .subckt, as bluprim writes it")
+    parser.add_argument("--cell", help="the cell to check (default: the GDS's one top cell)")
+    args = parser.parse_args(argv)
+    try:
+        findings, last = check(args.gds, args.netlist, args.cell)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for finding in findings:
+        print(finding.line())
+    print(last)
+    return 1 if last.startswith("FAIL") else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

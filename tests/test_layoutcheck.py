@@ -1,0 +1,176 @@
+# ==============================================================================
+# test_layoutcheck.py        Layout check on gallery cells and drawn faults
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bluprim import layoutcheck
+from bluprim.gallery import CELLS
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import layout_cells as cells  # noqa: E402
+
+SIX = ["bp_nfet", "bp_pfet", "bp_diffpair_p", "bp_mirror_n", "bp_mirror_p", "bp_pairs_p"]
+
+def run(capsys, gds, netlist, *extra):
+    """Exit code, report lines and error text of one check."""
+    code = layoutcheck.main([str(gds), str(netlist), *extra])
+    out = capsys.readouterr()
+    return code, out.out.splitlines(), out.err
+
+
+def failures(lines, check):
+    return [line for line in lines if line.startswith(f"FAIL {check}:")]
+
+
+# ------------------------------------------------------------------------------
+# Gallery cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", SIX)
+def test_gallery_cell_passes(name, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.gallery(name, tmp_path))
+    assert code == 0, "\n".join(lines)
+    assert lines[-1].startswith(f"PASS {name}:")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_gallery_cell(name, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.gallery(name, tmp_path))
+    assert code == 0, "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Centroids
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dx, code", [(5, 0), (10, 1)], ids=["one step", "two steps"])
+def test_centroid_limit(dx, code, tmp_path, capsys):
+    found, lines, _ = run(capsys, *cells.shifted_pair("pair_shifted", dx, tmp_path))
+    assert found == code, "\n".join(lines)
+    assert f"worst centroid offset x {dx:.1f} nm, y 0.0 nm" in lines[-1]
+    assert bool(failures(lines, "centroid")) == bool(code)
+
+
+@pytest.mark.parametrize("main_dx, aux_dx", [(10, 20), (20, 10)])
+def test_worst_centroid_either_order(main_dx, aux_dx, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.shifted_pairs("pairs_shifted", main_dx, aux_dx, tmp_path))
+    assert code == 1
+    assert len(failures(lines, "centroid")) == 2
+    assert "worst centroid offset x 20.0 nm, y 0.0 nm" in lines[-1]
+
+
+# ------------------------------------------------------------------------------
+# Dummies and switches
+# ------------------------------------------------------------------------------
+
+def test_row_without_end_dummy_fails(tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.without_end_dummies("pair_open_rows", tmp_path))
+    assert code == 1
+    found = failures(lines, "dummies")
+    assert len(found) == 2 and all("no dummy at its right" in line for line in found)
+
+
+@pytest.mark.xfail(strict=True, reason="a set counts as matched only where the schematic lists dummies of its size, "
+                                        "so a pair drawn and listed with none passes as if it were a logic gate")
+def test_pair_without_any_dummies_fails(tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.without_any_dummies("pair_bare", tmp_path))
+    assert code == 1
+    assert failures(lines, "dummies")
+
+
+@pytest.mark.parametrize("dummies, schematic_dummies, dummy_w, fault", [
+    (True,  True,  0.5,   None),
+    (True,  True,  0.505, "pfet_01v8 dummy on HOLD with gate PHI has W 0.505 um, L 0.150 um, wants W 0.500 um"),
+    (False, True,  0.5,   "nfet_01v8 dummy on HOLD with gate PHIB has W 0.000 um"),
+    (False, False, 0.5,   "the schematic lists no dummy on either side"),
+], ids=["with dummies", "one step wide", "without in layout", "without in both"])
+def test_switch_dummies(dummies, schematic_dummies, dummy_w, fault, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.switch_pieces("switch_pieces", tmp_path, dummies, schematic_dummies, dummy_w))
+    if fault is None:
+        assert code == 0, "\n".join(lines)
+        assert any(line.startswith("PASS switch:") for line in lines)
+    else:
+        assert code == 1
+        assert fault in "".join(failures(lines, "switch"))
+
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("net, code", [("S", 0), ("VDD", 1)])
+def test_ring_tied_to_body(net, code, tmp_path, capsys):
+    found, lines, _ = run(capsys, *cells.tied_pair("pair_tied", net, tmp_path))
+    assert found == code, "\n".join(lines)
+    wrong = [line for line in failures(lines, "ring") if "is tied to VDD, but the schematic gives its 12 devices the body S" in line]
+    assert len(wrong) == code and len(failures(lines, "ring")) == code
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top", "middle"])
+def test_open_ring(side, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.open_ring("nfet_open", side, tmp_path))
+    assert code == 1
+    found = failures(lines, "ring")
+    assert any(line.startswith("FAIL ring: guard ring open at (") for line in found)
+    assert any("in no closed ring" in line for line in found)
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def test_ignored_gate_fails(tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.half_gate("nfet_half_gate", tmp_path))
+    assert code == 1
+    assert any("gate shape ignored at (" in line for line in failures(lines, "extract"))
+
+
+# ------------------------------------------------------------------------------
+# Unreadable inputs
+# ------------------------------------------------------------------------------
+
+def broken(tmp_path, fault):
+    """GDS, netlist and extra arguments of one unreadable case."""
+    gds, spice = cells.gallery("bp_nfet", tmp_path)
+    if fault == "missing GDS":
+        gds = tmp_path / "absent.gds"
+    elif fault == "garbled GDS":
+        gds.write_text("this is not a layout\n")
+    elif fault == "missing netlist":
+        spice = tmp_path / "absent.spice"
+    elif fault == "garbled netlist":
+        spice.write_text(spice.read_text().replace(".subckt", "subckt"))
+    elif fault == "bad MOS line":
+        spice.write_text(spice.read_text().replace(" w=2", " w=two"))
+    elif fault == "no cell":
+        return gds, spice, ["--cell", "absent_cell"]
+    elif fault in ("no device", "nothing to check"):
+        empty = db.Layout()
+        empty.create_cell("bp_nfet")
+        empty.write(str(gds))
+        if fault == "nothing to check":
+            spice.write_text(".subckt bp_nfet A B\nXR1 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.16\n.ends bp_nfet\n")
+    return gds, spice, []
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("missing GDS",      ["absent.gds", "no such GDS"]),
+    ("garbled GDS",      ["bp_nfet.gds", "not a readable GDS"]),
+    ("missing netlist",  ["absent.spice", "no such netlist"]),
+    ("garbled netlist",  ["bp_nfet.spice", "line 2 is not read"]),
+    ("bad MOS line",     ["bp_nfet.spice", "'two' is not a length"]),
+    ("no cell",          ["bp_nfet.gds", "has no cell absent_cell"]),
+    ("no device",        ["bp_nfet.gds", "has no MOS device, where the schematic lists 4"]),
+    ("nothing to check", ["bp_nfet.gds", "no MOS device and no guard ring"]),
+])
+def test_unreadable_input_exits_2(fault, words, tmp_path, capsys):
+    gds, spice, extra = broken(tmp_path, fault)
+    code, lines, error = run(capsys, gds, spice, *extra)
+    assert code == 2 and not lines
+    assert all(word in error for word in words), error
+

@@ -22,8 +22,18 @@ Two commands build and check everything from source.
 | `make` | builds every view of every cell under build/ (GDS and schematic netlists) |
 | `make test` | runs the pytest suite and the three `signoff run` configurations, then prints signoff/pending |
 
-`bluprim gallery` draws the gallery cells alone, and `python3 -m pytest` runs
-the tests alone.
+The `bluprim` command also serves alone. Its subcommands are listed in the
+table below.
+
+| Subcommand | Action |
+|------------|--------|
+| `bluprim gallery [CELL ...]` | draws gallery cells to build/gds and build/spice |
+| `bluprim check-layout GDS NETLIST` | the layout check: centroids, end dummies, switch dummies and guard rings |
+| `bluprim expand SOURCE TARGET` | expands the bluprim symbols of an xschem netlist into kit devices |
+| `bluprim symbols [FOLDER]` | writes the xschem symbols of xschem/bluprim from their table |
+
+`make check-layout` runs the layout check on every gallery cell, and
+`python3 -m pytest` runs the tests alone.
 
 ## 3 Sign-off
 
@@ -56,6 +66,7 @@ Python 3.11 with klayout and pytest is installed by .ci/run.
 | ngspice | benches and characterisation |
 | Magic | DRC, device and parasitic extraction |
 | netgen | LVS |
+| xschem | schematic entry with the bluprim symbols |
 | GNU make, patch | builds, and planted faults |
 
 The process kit is sky130A under $PDK_ROOT.
@@ -66,7 +77,8 @@ The source folders are listed in the table below.
 
 | Folder | Contents |
 |--------|----------|
-| bluprim/ | tech, geometry, pattern, devices, primitives, gallery and the `bluprim` command |
+| bluprim/ | tech, geometry, pattern, devices, primitives, netlist, layout check, gallery and the `bluprim` command |
+| xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
 | benches/ | ngspice decks, one folder for each configuration |
 | signoff/ | configurations, locked limits and the open items |
 | tests/ | pytest tests, own cases in tests/cases/, planted faults in tests/faults/ |
