@@ -25,7 +25,6 @@ STRAP         = tech.VIA_1A_SIZE + 2 * tech.VIA_4A_MET1
 STRAP_PITCH   = STRAP + tech.MET1_2_SPACE
 VIA_REACH     = tech.VIA_1A_SIZE // 2 + tech.VIA_5A_MET1_ONE              # met1 pad beyond a via's centre
 TRACK_GAP     = 150                                                          # diffusion edge to the nearest track
-RING_GAP      = 300                                                          # drawn contents to the ring's tap
 
 
 # ------------------------------------------------------------------------------
@@ -424,8 +423,7 @@ def draw_rows(canvas, rows, nets, body, ring_kind=None, prefix=""):
     span = canvas.extent()
 
     # Guard ring
-    inner = (span.left - RING_GAP, span.bottom - RING_GAP, span.right + RING_GAP, span.top + RING_GAP)
-    ring = guardring.draw(canvas, inner, ring_kind, body)
+    ring = guardring.around(canvas, span, ring_kind, body)
     half = TRACK // 2
     for y, net, _ in tracks:
         if net == body:

@@ -6,6 +6,7 @@ import dataclasses
 
 from .. import tech
 from ..devices import mim
+from ..devices.mos import check_centroids
 from ..geometry import Canvas, snap
 from ..netlist import subckt
 from ..pattern import DUMMY, NEXT_ROW, PatternError, parse
@@ -25,7 +26,6 @@ GAP_Y       = 2 * mim.PLATE_INSET + 2 * CLEAR + 2 * LINE + tech.MET4_2_SPACE   #
 LOWER_SLOT  = mim.PLATE_INSET + CLEAR                                           # above a row's capm, to the line over it
 UPPER_SLOT  = LOWER_SLOT + LINE + tech.MET4_2_SPACE                             # the same, to the line under the next row
 SHEET       = tech.CAPM_3_MET3                                                  # met3 beyond the outer capm
-RING_GAP    = 300                                                               # drawn contents to the ring's tap
 
 
 @dataclasses.dataclass
@@ -150,23 +150,13 @@ def caparray(name, side, pattern, canvas=None):
 
     # Guard ring
     span = canvas.extent()
-    ring = guardring.draw(canvas, (span.left - RING_GAP, span.bottom - RING_GAP, span.right + RING_GAP, span.top + RING_GAP),
-                          "p", RING)
+    ring = guardring.around(canvas, span, "p", RING)
     ports[RING] = (tech.MET1_LABEL, ring.left_x, snap((ring.outer[1] + ring.outer[3]) / 2))
     for net, (layer, x, y) in ports.items():
         canvas.text(layer, net, x, y)
-    check_centroids(core, centres)
-    return CapArray(name, canvas, [*letters, BOTTOM, RING], ports, devices)
-
-
-def check_centroids(core, centres):
-    """Matched capacitors whose drawn units differ in their mean place are a generator fault."""
     means = {letter: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots)) for letter, spots in centres.items()}
-    first, *others = sorted(means)
-    for letter in others:
-        apart = max(abs(a - b) for a, b in zip(means[first], means[letter]))
-        if apart >= tech.GRID:
-            raise PatternError(f"the drawn centroids of {first} and {letter} lie {apart:g} nm apart in the pattern {core.text}")
+    check_centroids(core, means)
+    return CapArray(name, canvas, [*letters, BOTTOM, RING], ports, devices)
 
 
 # ------------------------------------------------------------------------------

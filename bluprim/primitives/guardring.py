@@ -9,6 +9,7 @@ from ..geometry import spread
 
 # The tap holds its contacts as diffusion does, with the larger enclosure on both sides.
 TAP_WIDTH = tech.LICON_1_SIZE + 2 * tech.LICON_5C_DIFF_ONE
+CLEARANCE = 300     # drawn contents to the ring's tap, clear of every implant and metal rule
 
 
 @dataclasses.dataclass
@@ -48,6 +49,12 @@ def sides(left, bottom, right, top, width):
     """The four sides of a ring of width, each as a box; bottom and top run across the corners."""
     return [(left, bottom, right, bottom + width), (left, top - width, right, top),
             (left, bottom + width, left + width, top - width), (right - width, bottom + width, right, top - width)]
+
+
+def around(canvas, box, kind, net):
+    """A ring at the clearance around a drawn box."""
+    inner = (box.left - CLEARANCE, box.bottom - CLEARANCE, box.right + CLEARANCE, box.top + CLEARANCE)
+    return draw(canvas, inner, kind, net)
 
 
 def draw(canvas, inner, kind, net):
