@@ -572,7 +572,7 @@ def check_rings(taps, rings, fingers, schematic, named):
         if len(wanted) > 1:
             findings.append(Finding(False, "ring", f"{name}: the schematic gives its devices the bodies "
                                                    f"{' and '.join(sorted(wanted))}, which one ring cannot tie"))
-        elif ring.net.upper() != next(iter(wanted)).upper():
+        elif ring.net.upper() != next(iter(wanted)):
             findings.append(Finding(False, "ring", f"{name} is tied to {ring.net or 'no labelled net'}, but the schematic "
                                                    f"gives its {count(len(inside), 'device')} the body {next(iter(wanted))}"))
         else:

@@ -111,6 +111,11 @@ def test_ring_tied_to_body(net, code, tmp_path, capsys):
     assert len(wrong) == code and len(failures(lines, "ring")) == code
 
 
+def test_ring_and_body_nets_compare_without_case(tmp_path, capsys):
+    found, lines, _ = run(capsys, *cells.tied_pair("pair_tied_lower", "S", tmp_path, body="s"))
+    assert found == 0, "\n".join(lines)
+
+
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top", "middle"])
 def test_open_ring(side, tmp_path, capsys):
     code, lines, _ = run(capsys, *cells.open_ring("nfet_open", side, tmp_path))

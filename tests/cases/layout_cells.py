@@ -113,13 +113,13 @@ def without_any_dummies(name, folder):
     return write(name, canvas, array.devices, folder)
 
 
-def tied_pair(name, ring_net, folder):
-    """The small test pair with its ring drawn on ring_net, while the schematic gives every device the body S."""
+def tied_pair(name, ring_net, folder, body="S"):
+    """The small test pair with its ring drawn on ring_net, while the schematic gives every device the body."""
     kind, w, l, fingers, pattern = PAIR
     canvas = Canvas(name)
     array = mos.draw_array(canvas, mos.size(kind, w, l, fingers), parse(pattern), pair_nets(), ring_net)
-    devices = [dataclasses.replace(device, body="S") for device in array.devices]
-    return write(name, canvas, devices, folder)
+    devices = [dataclasses.replace(device, body=body) for device in array.devices]
+    return write(name, canvas, devices, folder, ["DP", "INP", "DN", "INN", "S"])
 
 
 def open_ring(name, side, folder):
