@@ -3,14 +3,35 @@
 # ==============================================================================
 
 PYTHON   ?= python3
+PATCH    ?= patch
+APT_GET  ?= apt-get
 JOBS     ?= 2
 BUILD    := build
 CONFIGS  := primitives bias ppaz
 SOURCES  := $(shell find bluprim -name '*.py')
+PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery check-layout test pytest pending clean
+.PHONY: all gallery check-layout test pytest pending tools clean
 
 all: gallery
+
+# ------------------------------------------------------------------------------
+# Set-up: Python packages, and patch for the planted faults
+# ------------------------------------------------------------------------------
+
+$(BUILD)/package.stamp: pyproject.toml
+	$(PIP) -e .
+	mkdir -p $(BUILD)
+	touch $@
+
+$(BUILD)/test-package.stamp: $(BUILD)/package.stamp
+	$(PIP) -e ".[test]"
+	mkdir -p $(BUILD)
+	touch $@
+
+# A fresh machine has empty package lists, so they are read before an install.
+tools:
+	@command -v $(PATCH) >/dev/null || { $(APT_GET) update && $(APT_GET) install -y --no-install-recommends patch; }
 
 # ------------------------------------------------------------------------------
 # Gallery cells: GDS and schematic of each
@@ -18,7 +39,7 @@ all: gallery
 
 gallery: $(BUILD)/gallery.stamp
 
-$(BUILD)/gallery.stamp: $(SOURCES)
+$(BUILD)/gallery.stamp: $(BUILD)/package.stamp $(SOURCES)
 	$(PYTHON) -m bluprim.cli gallery --gds $(BUILD)/gds --spice $(BUILD)/spice
 	touch $@
 
@@ -41,7 +62,7 @@ check-layout: $(BUILD)/gallery.stamp
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all
+test: all tools $(BUILD)/test-package.stamp
 	status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
@@ -51,7 +72,7 @@ test: all
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-pytest: all
+pytest: all $(BUILD)/test-package.stamp
 	$(PYTHON) -m pytest -q
 
 pending:

@@ -10,7 +10,7 @@ from . import tech
 from .devices.mos import transistor
 from .devices.rxhigh import resistor
 from .geometry import Canvas
-from .primitives import Primitive
+from .cell import Primitive
 from .primitives.caparray import caparray, hold_pair
 from .primitives.diffpair import diffpair
 from .primitives.logic import inv, nand2

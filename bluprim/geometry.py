@@ -28,8 +28,8 @@ def snap(value, direction="nearest"):
     return int(whole) * tech.GRID
 
 
-def to_nm(microns, name, least=None):
-    """A size given in um, as whole nm on the grid and no less than least."""
+def to_nm(microns, name, least=None, most=None, end=None):
+    """A size given in um, as whole nm on the grid, no less than least, and no more than most or short of end."""
     if isinstance(microns, bool) or not isinstance(microns, (int, float)) or not math.isfinite(microns):
         raise SizeError(f"{name} = {microns!r} is not a number of microns")
     value = microns * 1000
@@ -38,6 +38,12 @@ def to_nm(microns, name, least=None):
     value = int(round(value))
     if least is not None and value < least:
         raise SizeError(f"{name} = {microns:g} um is below the kit's minimum of {least / 1000:g} um")
+    if most is not None and value > most:
+        raise SizeError(f"{name} = {microns:g} um is above the kit's range of {(least or 0) / 1000:g} to "
+                        f"{most / 1000:g} um")
+    if end is not None and value >= end:
+        raise SizeError(f"{name} = {microns:g} um is past the kit's models, which cover {name} from "
+                        f"{(least or 0) / 1000:g} um up to, but not including, {end / 1000:g} um")
     return value
 
 

@@ -17,6 +17,10 @@ from . import tech
 
 MOS_MODELS = set(tech.MODEL.values())
 MOS_NAME   = re.compile(r"__[np]fet_")          # a kit MOS model, drawn or not
+MIM_NAME   = re.compile(r"__cap_mim_")
+RES_MODELS = {f"{tech.RES_XHIGH_MODEL}_{w // 1000}p{w % 1000 // 10:02d}" for w in tech.RES_XHIGH_WIDTHS}
+RES_NAME   = re.compile(r"__res_xhigh_po")
+RES_DEVICE = "res_xhigh_po"                      # the extractor's class name
 TOLERANCE  = 1e-6                                # nm, for sums of half nm
 
 
@@ -49,6 +53,42 @@ class Schematic:
         return self.drain == self.source
 
 
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    """One MiM unit of the .subckt: top and bottom plate nets in upper case, and its sides in nm."""
+
+    name: str
+    top: str
+    bottom: str
+    w: int
+    l: int
+
+    @property
+    def dummy(self):
+        return self.top == self.bottom
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """One res_xhigh_po body of the .subckt: its two ends and its substrate net, in upper case."""
+
+    name: str
+    model: str
+    a: str
+    b: str
+    body: str
+
+
+@dataclasses.dataclass
+class Netlist:
+    """The devices of one .subckt that the check reads, and the count of other kit devices."""
+
+    mos: list
+    capacitors: list
+    resistors: list
+    skipped: int
+
+
 def length(text, path, number):
     """A w= or l= value in um, as whole nm."""
     try:
@@ -59,7 +99,7 @@ def length(text, path, number):
 
 
 def read_netlist(path, cell):
-    """The MOS devices of the .subckt named cell, and the count of other kit devices skipped."""
+    """The MOS, MiM and res_xhigh_po devices of the .subckt named cell, and the count of other kit devices."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -107,18 +147,21 @@ def read_netlist(path, cell):
         raise InputError(path, f"no .subckt {cell} (subcircuits found: {shown})")
     if not found and not skipped:
         raise InputError(path, f".subckt {cell} has no device")
-    return found, skipped
+    kinds = [[device for device in found if isinstance(device, kind)] for kind in (Schematic, Capacitor, Resistor)]
+    return Netlist(*kinds, skipped)
 
 
 def parse_instance(words, path, number):
-    """A Schematic for a MOS line, None for another kit device."""
+    """A Schematic, Capacitor or Resistor for a line of a device the check reads, None for another kit device."""
     first = next((n for n, word in enumerate(words) if "=" in word), len(words))
     if first < 2:
         raise InputError(path, f"line {number}: {words[0]} names no model")
     model, nets = words[first - 1], words[1:first - 1]
-    if model not in MOS_MODELS:
-        if MOS_NAME.search(model):
-            raise InputError(path, f"line {number}: the MOS model {model} is not one the check extracts")
+    known = model in MOS_MODELS or model == tech.MIM_MODEL or model in RES_MODELS
+    if not known:
+        for family, pattern in (("MOS", MOS_NAME), ("MiM", MIM_NAME), ("res_xhigh_po", RES_NAME)):
+            if pattern.search(model):
+                raise InputError(path, f"line {number}: the {family} model {model} is not one the check extracts")
         return None
     values = {}
     for word in words[first:]:
@@ -126,16 +169,31 @@ def parse_instance(words, path, number):
         if not key or not value:
             raise InputError(path, f"line {number}: {word!r} is not a key=value parameter")
         values[key.lower()] = value
+    nets = [net.upper() for net in nets]
+    name = words[0][1:]
+    if model == tech.MIM_MODEL:
+        if len(nets) != 2 or "w" not in values or "l" not in values:
+            raise InputError(path, f"line {number}: a MiM line needs top and bottom plates, model, w= and l=")
+        return Capacitor(name, *nets, length(values["w"], path, number), length(values["l"], path, number))
+    if model in RES_MODELS:
+        if len(nets) != 3 or "l" not in values:
+            raise InputError(path, f"line {number}: a res_xhigh_po line needs two ends, the substrate, model and l=")
+        length(values["l"], path, number)
+        return Resistor(name, model, *nets)
     if len(nets) != 4 or "w" not in values or "l" not in values:
         raise InputError(path, f"line {number}: a MOS line needs drain, gate, source, body, model, w= and l=")
-    drain, gate, source, body = (net.upper() for net in nets)
-    return Schematic(words[0][1:], model, drain, gate, source, body,
+    drain, gate, source, body = nets
+    return Schematic(name, model, drain, gate, source, body,
                      length(values["w"], path, number), length(values["l"], path, number))
 
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
+
+LABELS = {tech.LI_LABEL: tech.LI, tech.MET1_LABEL: tech.MET1, tech.MET2_LABEL: tech.MET2, tech.MET3_LABEL: tech.MET3,
+          tech.MET4_LABEL: tech.MET4}
+
 
 def read_layout(path, name=None):
     """The layout and its named cell (or its one top cell), flattened, with only the top cell's labels."""
@@ -158,7 +216,7 @@ def read_layout(path, name=None):
 
     # Labels of the top cell alone, moved to fresh layers before flattening
     labels = {}
-    for layer in (tech.LI_LABEL, tech.MET1_LABEL, tech.MET2_LABEL):
+    for layer in LABELS:
         fresh = layout.layer()
         source = layout.find_layer(*layer)
         if source is not None:
@@ -213,6 +271,46 @@ class Finger:
 
 
 @dataclasses.dataclass
+class Body:
+    """One extracted res_xhigh_po body: its end nets and where it lies."""
+
+    a: str
+    b: str
+    box: db.Box
+    ring: int = -1
+
+    @property
+    def centre(self):
+        return self.box.center()
+
+    @property
+    def ends(self):
+        return frozenset((self.a, self.b))
+
+
+@dataclasses.dataclass
+class Unit:
+    """One extracted MiM unit: its capm box and the nets of its plates."""
+
+    top: str
+    bottom: str
+    box: db.Box
+    ring: int = -1
+
+    @property
+    def dummy(self):
+        return self.top == self.bottom
+
+    @property
+    def centre(self):
+        return self.box.center()
+
+    @property
+    def size(self):
+        return tuple(sorted((self.box.width(), self.box.height())))
+
+
+@dataclasses.dataclass
 class Ring:
     """A closed ring: its tap polygon, the hole in it, and the name of the tap's net."""
 
@@ -223,6 +321,18 @@ class Ring:
     @property
     def where(self):
         return at(self.polygon.bbox().center())
+
+
+@dataclasses.dataclass
+class Extracted:
+    """What the extractor found in the flattened cell."""
+
+    l2n: db.LayoutToNetlist
+    tap: db.Region       # the extractor's tap layer, for probing ring nets
+    fingers: list
+    bodies: list
+    units: list
+    taps: list           # merged tap polygons
 
 
 def labelled(key):
@@ -236,8 +346,21 @@ def net_key(net):
     return net.name.upper() if net.name else net.expanded_name()
 
 
+def terminal_boxes(l2n, circuit, name):
+    """The bounding box of the named terminal's shapes of every device, by device id."""
+    boxes = {}
+    for net in circuit.each_net():
+        for terminal in net.each_terminal():
+            if terminal.terminal_def().name == name:
+                shapes = db.Region()
+                for region in l2n.shapes_of_terminal(terminal).values():
+                    shapes += region
+                boxes[terminal.device().id()] = boxes.get(terminal.device().id(), db.Box()) + shapes.bbox()
+    return boxes
+
+
 def extract(layout, cell, labels):
-    """The extractor, its tap layer, the gate fingers and the merged tap polygons of the flattened cell."""
+    """The gate fingers, resistor bodies, MiM units and merged tap polygons of the flattened cell."""
 
     # The nfets' bulk: a box over the whole cell, less the n-well
     bulk = layout.layer()
@@ -251,56 +374,81 @@ def extract(layout, cell, labels):
     diff      = layer(tech.DIFF, "diff")
     tap       = layer(tech.TAP, "tap")
     poly      = layer(tech.POLY, "poly")
+    polyres   = layer(tech.POLYRES, "polyres")
+    urpm      = layer(tech.URPM, "urpm")
     licon     = layer(tech.LICON, "licon")
     li        = layer(tech.LI, "li")
     mcon      = layer(tech.MCON, "mcon")
     met1      = layer(tech.MET1, "met1")
     via       = layer(tech.VIA1, "via")
     met2      = layer(tech.MET2, "met2")
+    via2      = layer(tech.VIA2, "via2")
+    met3      = layer(tech.MET3, "met3")
+    via3      = layer(tech.VIA3, "via3")
+    met4      = layer(tech.MET4, "met4")
+    capm      = layer(tech.CAPM, "capm")
     nsdm      = layer(tech.NSDM, "nsdm")
     psdm      = layer(tech.PSDM, "psdm")
     substrate = l2n.make_layer(bulk, "substrate") - nwell
     texts = {spec: l2n.make_text_layer(index, f"text_{spec[0]}") for spec, index in labels.items()}
 
     # Devices
+    # A resistor's body is no conductor between its heads, so poly connects only outside POLYRES.
+    wiring = poly - polyres
     gate = poly & diff
     ngate, pgate = (gate & nsdm) - nwell, gate & psdm & nwell
     nsd, psd = ((diff - poly) & nsdm) - nwell, (diff - poly) & psdm & nwell
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor(tech.MODEL["nfet_01v8"]),
-                        {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
+                        {"SD": nsd, "G": ngate, "P": wiring, "W": substrate})
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor(tech.MODEL["pfet_01v8"]),
-                        {"SD": psd, "G": pgate, "P": poly, "W": nwell})
+                        {"SD": psd, "G": pgate, "P": wiring, "W": nwell})
+    l2n.extract_devices(db.DeviceExtractorResistorWithBulk(RES_DEVICE, 1.0),
+                        {"R": poly & polyres & urpm, "C": wiring, "W": substrate})
 
     # Connectivity
-    for region in (nsd, psd, tap, poly, licon, li, mcon, met1, via, met2, nwell, substrate):
+    # A via3 inside capm lands on the capacitor's top plate, one outside it on met3.
+    plate_via, metal_via = via3 & capm, via3 - capm
+    for region in (nsd, psd, tap, wiring, licon, li, mcon, met1, via, met2, via2, met3, plate_via, metal_via, met4,
+                   capm, nwell, substrate):
         l2n.connect(region)
-    for lower, upper in ((nsd, licon), (psd, licon), (tap, licon), (poly, licon), (licon, li),
-                         (li, mcon), (mcon, met1), (met1, via), (via, met2)):
+    for lower, upper in ((nsd, licon), (psd, licon), (tap, licon), (wiring, licon), (licon, li), (li, mcon),
+                         (mcon, met1), (met1, via), (via, met2), (met2, via2), (via2, met3), (met3, metal_via),
+                         (metal_via, met4), (capm, plate_via), (plate_via, met4)):
         l2n.connect(lower, upper)
-    for spec, metal in ((tech.LI_LABEL, li), (tech.MET1_LABEL, met1), (tech.MET2_LABEL, met2)):
-        l2n.connect(metal, texts[spec])
+    metals = {tech.LI: li, tech.MET1: met1, tech.MET2: met2, tech.MET3: met3, tech.MET4: met4}
+    for spec, text in texts.items():
+        l2n.connect(metals[LABELS[spec]], text)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell.name)
 
-    # Gate box of every device
-    boxes = {}
-    if circuit is not None:
-        for net in circuit.each_net():
-            for terminal in net.each_terminal():
-                if terminal.terminal_def().name == "G":
-                    shapes = db.Region()
-                    for region in l2n.shapes_of_terminal(terminal).values():
-                        shapes += region
-                    boxes[terminal.device().id()] = shapes.bbox()
-
-    # Fingers, with nets keyed by name
-    fingers = []
-    for device in (circuit.each_device() if circuit is not None else []):
+    # Fingers and resistor bodies, with nets keyed by name
+    fingers, bodies = [], []
+    devices = list(circuit.each_device()) if circuit is not None else []
+    gates = terminal_boxes(l2n, circuit, "G") if devices else {}
+    heads = {}
+    if devices:
+        for name in ("A", "B"):
+            for key, box in terminal_boxes(l2n, circuit, name).items():
+                heads[key] = heads.get(key, db.Box()) + box
+    for device in devices:
+        if device.device_class().name == RES_DEVICE:
+            bodies.append(Body(net_key(device.net_for_terminal("A")), net_key(device.net_for_terminal("B")),
+                               heads[device.id()]))
+            continue
         nets = {name: net_key(device.net_for_terminal(name)) for name in ("D", "G", "S")}
         fingers.append(Finger(device.device_class().name, int(round(device.parameter("W") * 1000)),
                               int(round(device.parameter("L") * 1000)), nets["D"], nets["G"], nets["S"],
-                              boxes[device.id()]))
+                              gates[device.id()]))
     fingers.sort(key=lambda finger: (finger.box.left, finger.box.bottom))
+    bodies.sort(key=lambda body: (body.box.left, body.box.bottom))
+
+    # MiM units, their plates probed at a point inside the capm
+    units = []
+    for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*tech.CAPM))).merged().each():
+        point = inner_point(polygon)
+        top, bottom = l2n.probe_net(capm, point), l2n.probe_net(met3, point)
+        units.append(Unit(net_key(top), net_key(bottom) if bottom is not None else "$no_met3", polygon.bbox()))
+    units.sort(key=lambda unit: (unit.box.left, unit.box.bottom))
 
     # Diffusion under each finger
     bands = list(db.Region(cell.begin_shapes_rec(layout.layer(*tech.DIFF))).merged().each())
@@ -310,7 +458,7 @@ def extract(layout, cell, labels):
     # Tap polygons
     taps = sorted(db.Region(cell.begin_shapes_rec(layout.layer(*tech.TAP))).merged().each(),
                   key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-    return l2n, tap, fingers, taps
+    return Extracted(l2n, tap, fingers, bodies, units, taps)
 
 
 def extraction_faults(l2n):
@@ -397,9 +545,16 @@ def short(model):
     return model.split("__")[-1]
 
 
+def place_name(ring, rings):
+    return f"in ring at {rings[ring].where}" if ring >= 0 else "outside every closed ring"
+
+
+def size_name(value):
+    return um(value).rstrip("0").rstrip(".")
+
+
 def set_name(model, w, l, ring, rings):
-    place = f"in ring at {rings[ring].where}" if ring >= 0 else "outside every closed ring"
-    return f"{short(model)} W {um(w).rstrip('0').rstrip('.')} L {um(l).rstrip('0').rstrip('.')} {place}"
+    return f"{short(model)} W {size_name(w)} L {size_name(l)} {place_name(ring, rings)}"
 
 
 def group_name(key):
@@ -429,22 +584,68 @@ def matched_sets(fingers, schematic):
     return {key: sets[key] for key in order if len(sets[key]) > 1 and key[1:] in dummies}
 
 
-def check_centroids(sets, rings):
-    """Each group's centroid against the others of its set, worst by x and by y."""
-    findings, worst = [], None
+def mim_sets(units, capacitors):
+    """The MiM units of one ring and one size that are not dummies, grouped by their plates' nets, by set.
+
+    As for MOS devices, a set is matched only where the schematic lists dummy units of its size.
+    """
+    sets = {}
+    for unit in units:
+        if not unit.dummy:
+            sets.setdefault((unit.ring, *unit.size), {}).setdefault((unit.top, unit.bottom), []).append(unit)
+    dummies = {tuple(sorted((device.w, device.l))) for device in capacitors if device.dummy}
+    return {key: sets[key] for key in sorted(sets) if len(sets[key]) > 1 and key[1:] in dummies}
+
+
+def centroid_sets(sets, units, rings):
+    """Every matched set of MOS fingers and of MiM units, as its name and the gate or unit centres of each group."""
+    found = {}
     for (ring, model, w, l), groups in sets.items():
-        centres = [(sum(f.x for f in members) / len(members), sum(f.y for f in members) / len(members))
-                   for members in groups.values()]
+        found[set_name(model, w, l, ring, rings)] = {group_name(key): [(f.x, f.y) for f in members]
+                                                     for key, members in groups.items()}
+    for (ring, w, l), groups in units.items():
+        title = f"{short(tech.MIM_MODEL)} {size_name(w)} x {size_name(l)} um {place_name(ring, rings)}"
+        found[title] = {f"{top}/{bottom}": [(unit.centre.x, unit.centre.y) for unit in members]
+                        for (top, bottom), members in groups.items()}
+    return found
+
+
+def check_centroids(sets, rings):
+    """Each group's centroid against the others of its set, worst by x and by y.
+
+    sets maps the name of a set to the centres of every group in it.
+    """
+    findings, worst = [], None
+    for title, groups in sets.items():
+        centres = [(sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+                   for spots in groups.values()]
         xs, ys = [x for x, _ in centres], [y for _, y in centres]
         apart = (max(xs) - min(xs), max(ys) - min(ys))
         passed = all(value <= tech.GRID + TOLERANCE for value in apart)
         worst = apart if worst is None else (max(worst[0], apart[0]), max(worst[1], apart[1]))
-        names = ", ".join(group_name(key) for key in sorted(groups, key=group_name))
+        names = ", ".join(sorted(groups))
         findings.append(Finding(passed, "centroid",
-                                f"{set_name(model, w, l, ring, rings)}, {len(groups)} groups ({names}) centred at "
+                                f"{title}, {len(groups)} groups ({names}) centred at "
                                 f"{at_xy(sum(xs) / len(xs), sum(ys) / len(ys))}: worst offset x {apart[0]:.1f} nm, "
                                 f"y {apart[1]:.1f} nm (limit {tech.GRID} nm)"))
     return findings, worst
+
+
+def check_units(units, capacitors):
+    """The drawn MiM units against the schematic's, by count and size."""
+    if not units and not capacitors:
+        return []
+
+    def shown(sizes):
+        counted = {size: sizes.count(size) for size in sorted(set(sizes))}
+        return ", ".join(f"{number} of {size_name(w)} x {size_name(l)} um" for (w, l), number in counted.items()) or "none"
+
+    drawn = sorted(unit.size for unit in units)
+    listed = sorted(tuple(sorted((device.w, device.l))) for device in capacitors)
+    if drawn != listed:
+        return [Finding(False, "mim", f"the layout draws {count(len(drawn), 'MiM unit')} ({shown(drawn)}), "
+                                      f"the schematic lists {len(listed)} ({shown(listed)})")]
+    return [Finding(True, "mim", f"{count(len(drawn), 'MiM unit')} ({shown(drawn)}) drawn as the schematic lists them")]
 
 
 def check_rows(sets, fingers, rings):
@@ -513,22 +714,64 @@ def check_switches(fingers, schematic):
     return findings
 
 
-def same_device(finger, device, named):
-    """Whether a finger may be the schematic device: one model, and nets alike by name, source and drain either way.
+def alike(key, net, named):
+    """Whether a layout net may be the schematic net: one name, or an unlabelled net for one the layout labels nowhere.
 
     An unlabelled net of the layout, such as the inner node of a series stack, stands for any schematic net
     that the layout labels nowhere.
     """
-    def alike(key, net):
-        return key == net or (not labelled(key) and net not in named)
+    return key == net or (not labelled(key) and net not in named)
 
-    if finger.model != device.model or not alike(finger.gate, device.gate):
+
+def same_device(finger, device, named):
+    """Whether a finger may be the schematic device: one model, and nets alike by name, source and drain either way."""
+    if finger.model != device.model or not alike(finger.gate, device.gate, named):
         return False
-    return ((alike(finger.drain, device.drain) and alike(finger.source, device.source))
-            or (alike(finger.drain, device.source) and alike(finger.source, device.drain)))
+    return ((alike(finger.drain, device.drain, named) and alike(finger.source, device.source, named))
+            or (alike(finger.drain, device.source, named) and alike(finger.source, device.drain, named)))
 
 
-def check_rings(taps, rings, fingers, schematic, named):
+def same_resistor(body, device, named):
+    """Whether a resistor body may be the schematic one: its ends alike by name, either way."""
+    return ((alike(body.a, device.a, named) and alike(body.b, device.b, named))
+            or (alike(body.a, device.b, named) and alike(body.b, device.a, named)))
+
+
+@dataclasses.dataclass
+class Tied:
+    """A drawn device that takes its body from a ring: where it lies, its nets, and the bodies the schematic gives it."""
+
+    ring: int
+    centre: db.Point
+    nets: str
+    bodies: set
+
+
+def tied_devices(fingers, bodies, netlist, named):
+    """Every MOS finger and resistor body, with the bodies of the schematic devices it may be."""
+    found, cache = [], {}
+    for finger in fingers:
+        key = (finger.model, finger.gate, finger.ends)
+        if key not in cache:
+            cache[key] = {device.body for device in netlist.mos if same_device(finger, device, named)}
+        found.append(Tied(finger.ring, finger.centre, f"{finger.drain}/{finger.gate}/{finger.source}", cache[key]))
+    for body in bodies:
+        wanted = {device.body for device in netlist.resistors if same_resistor(body, device, named)}
+        found.append(Tied(body.ring, body.centre, f"{body.a}/{body.b}", wanted))
+    return found
+
+
+def check_resistors(bodies, resistors):
+    """The drawn res_xhigh_po bodies against the schematic's, by count."""
+    if not bodies and not resistors:
+        return []
+    passed = len(bodies) == len(resistors)
+    text = f"the layout draws {len(bodies)} res_xhigh_po {'body' if len(bodies) == 1 else 'bodies'}, " \
+           f"the schematic lists {len(resistors)}"
+    return [Finding(passed, "res", text)]
+
+
+def check_rings(taps, rings, tied):
     """Every tap polygon that is a ring is closed, every device lies in one, and each is tied to its devices' body."""
     findings = []
 
@@ -542,31 +785,26 @@ def check_rings(taps, rings, fingers, schematic, named):
                                                    "not one closed ring"))
 
     # Devices outside every closed ring
-    outside = [f for f in fingers if f.ring < 0]
+    outside = [device for device in tied if device.ring < 0]
     if outside:
         findings.append(Finding(False, "ring", f"{count(len(outside), 'device')} in no closed ring, the first at "
                                                f"{at(outside[0].centre)}"))
 
     # Ties against the schematic's bodies
-    cache = {}
-    for finger in fingers:
-        key = (finger.model, finger.gate, finger.ends)
-        if key not in cache:
-            cache[key] = {device.body for device in schematic if same_device(finger, device, named)}
     for number, ring in enumerate(rings):
-        inside = [f for f in fingers if f.ring == number]
+        inside = [device for device in tied if device.ring == number]
         name = f"closed ring at {ring.where}"
         if not inside:
             findings.append(Finding(bool(ring.net), "ring", f"{name}, tied to {ring.net or 'no labelled net'}, "
-                                                            "encloses no device"))
+                                                            "encloses no device with a body terminal"))
             continue
-        unknown = [f for f in inside if not cache[(f.model, f.gate, f.ends)]]
-        wanted = set().union(*(cache[(f.model, f.gate, f.ends)] for f in inside))
+        unknown = [device for device in inside if not device.bodies]
+        wanted = set().union(*(device.bodies for device in inside))
         if unknown:
             first = unknown[0]
             findings.append(Finding(False, "ring", f"{name}: {count(len(unknown), 'device')} of its {len(inside)} match "
-                                                   f"no schematic device by drain, gate and source, the first "
-                                                   f"{first.drain}/{first.gate}/{first.source} at {at(first.centre)}"))
+                                                   f"no schematic device by their nets, the first {first.nets} at "
+                                                   f"{at(first.centre)}"))
         if not wanted:
             continue
         if len(wanted) > 1:
@@ -588,38 +826,45 @@ def check_rings(taps, rings, fingers, schematic, named):
 def check(gds, netlist, cell=None):
     """The findings of every check on the cell, and the last line; raises InputError on unreadable input."""
     layout, top, labels = read_layout(gds, cell)
-    schematic, skipped = read_netlist(netlist, top.name)
-    l2n, tap_layer, fingers, taps = extract(layout, top, labels)
-    if not fingers and schematic:
-        raise InputError(gds, f"cell {top.name} has no MOS device, where the schematic lists {len(schematic)}")
-    if not fingers and not taps:
-        raise InputError(gds, f"cell {top.name} has no MOS device and no guard ring, so nothing to check")
+    schematic = read_netlist(netlist, top.name)
+    drawn = extract(layout, top, labels)
+    fingers, bodies, units = drawn.fingers, drawn.bodies, drawn.units
+    if not fingers and schematic.mos:
+        raise InputError(gds, f"cell {top.name} has no MOS device, where the schematic lists {len(schematic.mos)}")
+    if not fingers and not bodies and not units and not drawn.taps:
+        raise InputError(gds, f"cell {top.name} has no device and no guard ring, so nothing to check")
 
     # Closed rings and the devices in each
     rings = []
-    for polygon in taps:
+    for polygon in drawn.taps:
         if polygon.holes() == 1:
             hole = db.Polygon(list(polygon.each_point_hole(0)))
-            net = l2n.probe_net(tap_layer, inner_point(polygon))
+            net = drawn.l2n.probe_net(drawn.tap, inner_point(polygon))
             rings.append(Ring(polygon, hole, net.name if net is not None else ""))
-    for finger in fingers:
-        around = [n for n, ring in enumerate(rings) if ring.hole.inside(finger.centre)]
+    for item in fingers + bodies + units:
+        around = [n for n, ring in enumerate(rings) if ring.hole.inside(item.centre)]
         if around:
-            finger.ring = min(around, key=lambda n: rings[n].hole.area())
+            item.ring = min(around, key=lambda n: rings[n].hole.area())
 
-    sets = matched_sets(fingers, schematic)
-    findings, worst = check_centroids(sets, rings)
+    sets = matched_sets(fingers, schematic.mos)
+    findings, worst = check_centroids(centroid_sets(sets, mim_sets(units, schematic.capacitors), rings), rings)
     findings += check_rows(sets, fingers, rings)
-    findings += check_switches(fingers, schematic)
+    findings += check_switches(fingers, schematic.mos)
+    findings += check_units(units, schematic.capacitors)
+    findings += check_resistors(bodies, schematic.resistors)
     named = {net for finger in fingers for net in (finger.drain, finger.gate, finger.source) if labelled(net)}
-    findings += check_rings(taps, rings, fingers, schematic, named)
-    findings += extraction_faults(l2n)
+    named |= {net for body in bodies for net in body.ends if labelled(net)}
+    findings += check_rings(drawn.taps, rings, tied_devices(fingers, bodies, schematic, named))
+    findings += extraction_faults(drawn.l2n)
 
     failed = sum(not finding.passed for finding in findings)
     spread = f"worst centroid offset x {worst[0]:.1f} nm, y {worst[1]:.1f} nm" if worst else "no matched set"
-    others = f", {count(skipped, 'other kit device')} not checked" if skipped else ""
+    drawn_counts = [count(len(fingers), "MOS device")]
+    drawn_counts += [count(len(units), "MiM unit")] if units else []
+    drawn_counts += [count(len(bodies), "resistor")] if bodies else []
+    others = f", {count(schematic.skipped, 'other kit device')} not checked" if schematic.skipped else ""
     last = (f"{'FAIL' if failed else 'PASS'} {top.name}: {failed} of {len(findings)} findings fail; "
-            f"{count(len(fingers), 'device')}, {count(len(rings), 'closed ring')}, {spread}{others}")
+            f"{', '.join(drawn_counts)}, {count(len(rings), 'closed ring')}, {spread}{others}")
     return findings, last
 
 

@@ -47,6 +47,11 @@ MODEL = {
 DEVICE_W_MIN           = 420     # the models' least width, both devices
 DEVICE_L_MIN           = 150     # poly.1a, and the models' least length
 
+# The binned models of both devices end at these widths and lengths, and
+# ngspice finds no bin at the end value itself.
+DEVICE_W_END           = 1010000
+DEVICE_L_END           = 20200
+
 # ------------------------------------------------------------------------------
 # Wells and implants
 # ------------------------------------------------------------------------------
@@ -138,7 +143,7 @@ POLYRES                = (66, 13)
 URPM                   = (79, 20)
 RES_XHIGH_MODEL        = "sky130_fd_pr__res_xhigh_po"
 RES_XHIGH_WIDTHS       = (350, 690, 1410, 2850, 5730)   # the only widths the kit models
-RES_XHIGH_BODY_MIN     = 500     # the kit's least body length
+RES_XHIGH_BODY_MIN     = 500     # the kit's least body length; neither its model nor its generator bounds the longest
 LICON_1C_RES_HEAD      = 2160    # poly head beyond the body (licon.1c + li.5)
 POLYRES_RES_HEAD       = 80      # POLYRES reach into each head
 LICON_1B_RES_SLOT      = 190     # slot width
@@ -160,6 +165,7 @@ POLY_9_RES_DIFF        = 480     # poly resistor to diffusion or tap
 # MET4. Magic grows a VIA3 over CAPM to 0.32 um, so the 0.2 um squares sit on
 # the 0.4 um pitch of via3.1 plus via3.2 and no closer.
 
+VIA2                   = (69, 44)
 MET3                   = (70, 20)
 MET3_LABEL             = (70, 5)
 VIA3                   = (70, 44)
@@ -168,6 +174,7 @@ MET4_LABEL             = (71, 5)
 CAPM                   = (89, 44)
 MIM_MODEL              = "sky130_fd_pr__cap_mim_m3_1"
 CAPM_1_WIDTH           = 1000
+CAPM_SIDE_MAX          = 30000   # the largest side that the kit's Magic device generator draws
 CAPM_2A_SPACE          = 840
 CAPM_2B_PLATE_SPACE    = 1200    # between bottom plates, unless one met3 joins them
 CAPM_3_MET3            = 140     # met3 enclosure of capm

@@ -126,6 +126,87 @@ def test_open_ring(side, tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# MiM arrays
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["bp_mimarray", "bp_mim_min", "bp_mim_typ", "bp_mim_large"])
+def test_mim_gallery_cell_has_its_centroids_checked(name, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.gallery(name, tmp_path))
+    assert code == 0, "\n".join(lines)
+    assert [line for line in lines if line.startswith("PASS centroid: cap_mim_m3_1 ")]
+    assert [line for line in lines if line.startswith("PASS mim: ")]
+
+
+@pytest.mark.parametrize("dx, offset, code", [(10, 5.0, 0), (15, 7.5, 1)], ids=["one step", "past one step"])
+def test_mim_centroid_limit(dx, offset, code, tmp_path, capsys):
+    found, lines, _ = run(capsys, *cells.shifted_mim("mim_shifted", dx, tmp_path))
+    assert found == code, "\n".join(lines)
+    assert f"worst centroid offset x {offset:.1f} nm, y 0.0 nm" in lines[-1]
+    assert bool(failures(lines, "centroid")) == bool(code)
+
+
+@pytest.mark.parametrize("first_dx, second_dx", [(20, 40), (40, 20)])
+def test_worst_mim_centroid_either_order(first_dx, second_dx, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.shifted_mims("mims_shifted", first_dx, second_dx, tmp_path))
+    assert code == 1
+    assert len(failures(lines, "centroid")) == 2
+    assert "worst centroid offset x 20.0 nm, y 0.0 nm" in lines[-1]
+
+
+def test_mim_unit_missing_from_the_layout_fails(tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.mim_without_unit("mim_short", tmp_path))
+    assert code == 1
+    assert "the layout draws 15 MiM units (15 of 2 x 2 um), the schematic lists 16" in "".join(failures(lines, "mim"))
+
+
+@pytest.mark.parametrize("edit, words", [
+    ((" w=2 ", " w=two "),        "'two' is not a length"),
+    ((" w=2 l=2", ""),            "a MiM line needs top and bottom plates"),
+    (("cap_mim_m3_1", "cap_mim_m3_2"), "the MiM model sky130_fd_pr__cap_mim_m3_2 is not one the check extracts"),
+], ids=["garbled side", "no sides", "other MiM model"])
+def test_unreadable_mim_line_exits_2(edit, words, tmp_path, capsys):
+    gds, spice = cells.shifted_mim("mim_line", 0, tmp_path)
+    text = spice.read_text()
+    assert edit[0] in text
+    spice.write_text(text.replace(edit[0], edit[1]))
+    code, lines, error = run(capsys, gds, spice)
+    assert code == 2 and not lines
+    assert words in error, error
+
+
+# ------------------------------------------------------------------------------
+# Resistor rings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["bp_rxhigh", "bp_rxhigh_min", "bp_rxhigh_typ", "bp_rxhigh_large"])
+def test_resistor_ring_tie_passes(name, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.gallery(name, tmp_path))
+    assert code == 0, "\n".join(lines)
+    segments = len([line for line in cells.gallery(name, tmp_path)[1].read_text().splitlines() if line.startswith("XR")])
+    assert f"is tied to VSS, the body of its {segments} device" in "".join(lines)
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("ring label",     "is tied to SUB, but the schematic gives its 4 devices the body VSS"),
+    ("schematic body", "is tied to VSS, but the schematic gives its 4 devices the body VDD"),
+    ("no ring",        "4 devices in no closed ring"),
+])
+def test_resistor_ring_fault_fails(fault, words, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.resistor_tie("rxhigh_tie", fault, tmp_path))
+    assert code == 1
+    assert words in "".join(failures(lines, "ring")), "\n".join(lines)
+
+
+def test_resistor_count_differs(tmp_path, capsys):
+    gds, spice = cells.gallery("bp_rxhigh", tmp_path)
+    text = spice.read_text()
+    spice.write_text(text.replace(".ends", "XR5 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.16\n.ends"))
+    code, lines, _ = run(capsys, gds, spice)
+    assert code == 1
+    assert "the layout draws 4 res_xhigh_po bodies, the schematic lists 5" in "".join(failures(lines, "res"))
+
+
+# ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
 
@@ -171,7 +252,7 @@ def broken(tmp_path, fault):
     ("bad MOS line",     ["bp_nfet.spice", "'two' is not a length"]),
     ("no cell",          ["bp_nfet.gds", "has no cell absent_cell"]),
     ("no device",        ["bp_nfet.gds", "has no MOS device, where the schematic lists 4"]),
-    ("nothing to check", ["bp_nfet.gds", "no MOS device and no guard ring"]),
+    ("nothing to check", ["bp_nfet.gds", "no device and no guard ring"]),
 ])
 def test_unreadable_input_exits_2(fault, words, tmp_path, capsys):
     gds, spice, extra = broken(tmp_path, fault)

@@ -2,6 +2,7 @@
 # test_mim.py                MiM units, capacitor arrays and their ratio bench
 # ==============================================================================
 
+import os
 import re
 from pathlib import Path
 
@@ -53,6 +54,21 @@ def test_bad_unit_size_is_refused(side, words):
         mim.unit(side)
     for word in words:
         assert word in str(caught.value)
+
+
+def test_largest_unit_draws_and_five_nm_more_is_refused():
+    cell = caparray("c", 30, SMALL)
+    assert {device.parameters["w"] for device in cell.devices} == {"30"}
+    with pytest.raises(SizeError) as caught:
+        mim.unit(30.005)
+    assert "side = 30.005 um" in str(caught.value) and "range of 1 to 30 um" in str(caught.value)
+
+
+def test_largest_unit_is_the_kit_generators():
+    script = Path(os.environ.get("PDK_ROOT", "/absent"), "sky130A/libs.tech/magic/sky130A.tcl").read_text()
+    defaults = re.search(r"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{(.*?)\n\}", script, re.S)[1]
+    limits = {key: float(value) for key, value in re.findall(r"\b([wl]max) ([0-9.]+)", defaults)}
+    assert limits == {"wmax": tech.CAPM_SIDE_MAX / 1000, "lmax": tech.CAPM_SIDE_MAX / 1000}
 
 
 def test_unit_for_another_kit_is_refused():

@@ -2,6 +2,10 @@
 # test_rxhigh.py             Serpentine res_xhigh_po sizes, drawing and netlist
 # ==============================================================================
 
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from bluprim import spice, tech
@@ -37,6 +41,14 @@ def test_least_body_passes():
 
 def test_reported_length_takes_in_both_heads():
     assert size(0.35, 5, 1).l == 5160
+
+
+def test_kit_sets_no_longest_body():
+    script = Path(os.environ.get("PDK_ROOT", "/absent"), "sky130A/libs.tech/magic/sky130A.tcl").read_text()
+    for width in tech.RES_XHIGH_WIDTHS:
+        suffix = f"{width // 1000}p{width % 1000 // 10:02d}"
+        defaults = re.search(rf"proc sky130::{MODEL}_{suffix}_defaults \{{\}} \{{(.*?)\n\}}", script, re.S)[1]
+        assert "lmax" not in defaults and f"wmax {width / 1000:.3f}" in defaults
 
 
 # ------------------------------------------------------------------------------

@@ -46,7 +46,7 @@ def unit(side, kit=tech.KIT):
     """Check a requested unit side in um against the kit and the grid, and return it in nm."""
     if kit != tech.KIT:
         raise SizeError(f"kit {kit!r} is not drawn by bluprim, which draws for {tech.KIT}")
-    return Unit(to_nm(side, "side", tech.CAPM_1_WIDTH))
+    return Unit(to_nm(side, "side", tech.CAPM_1_WIDTH, tech.CAPM_SIDE_MAX))
 
 
 # ------------------------------------------------------------------------------

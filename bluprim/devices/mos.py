@@ -4,10 +4,10 @@
 
 import dataclasses
 
-from .. import tech
-from ..geometry import SizeError, centred, snap, to_nm, via1
-from ..pattern import DUMMY, PatternError
-from ..primitives import guardring
+from .. import guardring, tech
+from ..cell import Primitive
+from ..geometry import Canvas, SizeError, centred, snap, to_nm, via1
+from ..pattern import DUMMY, PatternError, parse
 
 # ------------------------------------------------------------------------------
 # Pitches derived from the rules
@@ -59,7 +59,8 @@ def size(kind, w, l, fingers=1, kit=tech.KIT):
         raise SizeError(f"device type {kind!r} is not one of {', '.join(tech.MODEL)}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizeError(f"fingers = {fingers!r} must be a whole number of 1 or more")
-    return Size(kind, to_nm(w, "W", tech.DEVICE_W_MIN), to_nm(l, "L", tech.DEVICE_L_MIN), fingers)
+    return Size(kind, to_nm(w, "W", tech.DEVICE_W_MIN, end=tech.DEVICE_W_END),
+                to_nm(l, "L", tech.DEVICE_L_MIN, end=tech.DEVICE_L_END), fingers)
 
 
 # ------------------------------------------------------------------------------
@@ -497,10 +498,6 @@ def pattern_wants_centroid(pattern):
 
 def transistor(name, kind, w, l, fingers=1, canvas=None):
     """One device of fingers gate fingers on shared diffusion, with its drain, gate and source on tracks, in its ring."""
-    from ..geometry import Canvas
-    from ..pattern import parse
-    from ..primitives import Primitive
-
     size_ = size(kind, w, l, fingers)
     rail = "VDD" if size_.well else "VSS"
     canvas = canvas or Canvas(name)

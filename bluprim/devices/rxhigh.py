@@ -4,10 +4,10 @@
 
 import dataclasses
 
-from .. import tech
+from .. import guardring, tech
+from ..cell import Primitive
 from ..geometry import Canvas, SizeError, centred, snap, to_nm
 from ..netlist import Element, microns
-from ..primitives import Primitive, guardring
 
 # ------------------------------------------------------------------------------
 # Pitches derived from the rules

@@ -4,13 +4,13 @@
 
 import dataclasses
 
-from .. import tech
+from .. import guardring, tech
+from ..cell import Primitive
 from ..devices import mim
 from ..devices.mos import check_centroids
 from ..geometry import Canvas, snap
 from ..netlist import subckt
 from ..pattern import DUMMY, NEXT_ROW, PatternError, parse
-from . import Primitive, guardring
 
 BOTTOM = "BOT"
 RING   = "VSS"

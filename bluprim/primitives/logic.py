@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from ..devices import mos
-from . import Primitive
+from ..cell import Primitive
 from .cmos import flatten, join
 
 WELL_GAP = 300     # p+ ring to the pfet half's n-well, beyond difftap.11

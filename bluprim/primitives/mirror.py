@@ -5,7 +5,7 @@
 from ..devices import mos
 from ..geometry import Canvas
 from ..pattern import PatternError, parse
-from . import Primitive
+from ..cell import Primitive
 
 
 def mirror(name, kind, w, l, fingers, pattern, canvas=None):

@@ -5,7 +5,7 @@
 from .. import tech
 from ..devices import mos
 from ..geometry import SizeError, via1
-from . import Primitive
+from ..cell import Primitive
 from .cmos import bar, flatten, join
 
 SWITCH = "S"

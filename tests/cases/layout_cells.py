@@ -6,13 +6,13 @@ import dataclasses
 
 import klayout.db as db
 
-from bluprim import tech
+from bluprim import guardring, tech
 from bluprim.devices import mos
 from bluprim.gallery import CELLS
 from bluprim.geometry import Canvas
 from bluprim.netlist import subckt
 from bluprim.pattern import parse
-from bluprim.primitives import guardring
+from bluprim.primitives.caparray import caparray
 from bluprim.primitives.diffpair import diffpair
 
 PAIR = ("pfet_01v8", 1, 0.5, 2, "dABBAd")       # kind, W, L, fingers, pattern of the small test pair
@@ -191,3 +191,89 @@ def half_gate(name, folder):
     canvas.rect(tech.POLY, diffusion.right - 40, diffusion.bottom - tech.POLY_8_ENDCAP, diffusion.right + tech.POLY_8_ENDCAP,
                 diffusion.top + tech.POLY_8_ENDCAP)
     return write(name, canvas, cell.devices, folder, cell.ports)
+
+
+# ------------------------------------------------------------------------------
+# MiM arrays with moved units
+# ------------------------------------------------------------------------------
+
+MIM = (2, "dddd/dABd/dBAd/dddd")                 # unit side and pattern of the small test array
+
+
+def move_unit(canvas, dx):
+    """Move the capm of the lowest, leftmost matched unit by dx nm: the A unit of row 2 of the test pattern."""
+    shapes = canvas.cell.shapes(canvas.index(tech.CAPM))
+    boxes = sorted(shapes.each(), key=lambda shape: (shape.box.bottom, shape.box.left))
+    columns = len(MIM[1].split("/")[0])
+    boxes[columns + 1].transform(db.Trans(dx, 0))
+
+
+def shifted_mim(name, dx, folder):
+    """The small test array with one of its two A units moved by dx nm, which moves A's centroid by dx / 2."""
+    cell = caparray(name, *MIM)
+    move_unit(cell.canvas, dx)
+    return write_cell(name, cell, folder)
+
+
+def shifted_mims(name, first_dx, second_dx, folder):
+    """Two test arrays side by side in one cell, each in its own ring, each with one A unit moved."""
+    layout = db.Layout()
+    top = Canvas(name, layout)
+    devices, x = [], 0
+    for number, dx in enumerate((first_dx, second_dx), 1):
+        part = caparray(f"{name}_{number}", *MIM, canvas=Canvas(f"{name}_{number}", layout))
+        move_unit(part.canvas, dx)
+        box = part.canvas.extent()
+        top.cell.insert(db.CellInstArray(part.canvas.cell.cell_index(), db.Trans(x - box.left, 0)))
+        x += box.width() + 2000
+        devices += [dataclasses.replace(device, name=f"C{number}_{device.name}") for device in part.devices]
+    top.cell.flatten(True)
+    spice = folder / f"{name}.spice"
+    gds = folder / f"{name}.gds"
+    top.write(gds)
+    spice.write_text(subckt(name, ["A", "B", "BOT", "VSS"], devices, bare=["VSS"]))
+    return gds, spice
+
+
+def mim_without_unit(name, folder):
+    """The small test array with one dummy unit's capm left out of the layout."""
+    cell = caparray(name, *MIM)
+    shapes = cell.canvas.cell.shapes(cell.canvas.index(tech.CAPM))
+    shapes.erase(min(shapes.each(), key=lambda shape: (shape.box.bottom, shape.box.left)))
+    return write_cell(name, cell, folder)
+
+
+def write_cell(name, cell, folder):
+    """A built cell's GDS and its own .subckt."""
+    gds, spice = folder / f"{name}.gds", folder / f"{name}.spice"
+    cell.canvas.write(gds)
+    spice.write_text(cell.subckt())
+    return gds, spice
+
+
+# ------------------------------------------------------------------------------
+# Resistor rings
+# ------------------------------------------------------------------------------
+
+def resistor_tie(name, fault, folder):
+    """The gallery resistor with one fault: its ring labelled SUB, its schematic body VDD, or its ring left out."""
+    cell = CELLS["bp_rxhigh"](name)
+    canvas = cell.canvas
+    if fault == "ring label":
+        texts = canvas.cell.shapes(canvas.index(tech.MET1_LABEL))
+        ring = next(shape for shape in texts.each() if shape.text_string == "VSS")
+        ring.text_string = "SUB"
+    elif fault == "no ring":
+        band = canvas.region(tech.TAP).sized(10)
+        for layer in (tech.TAP, tech.LICON, tech.LI, tech.MCON, tech.MET1):
+            kept = canvas.region(layer) - band
+            canvas.cell.shapes(canvas.index(layer)).clear()
+            canvas.cell.shapes(canvas.index(layer)).insert(kept)
+    devices = cell.devices
+    if fault == "schematic body":
+        devices = [dataclasses.replace(device, nets=(*device.nets[:2], "VDD")) for device in devices]
+    gds, spice = folder / f"{name}.gds", folder / f"{name}.spice"
+    canvas.write(gds)
+    ports = ["A", "B", "VDD"] if fault == "schematic body" else cell.ports
+    spice.write_text(subckt(name, ports, devices))
+    return gds, spice

@@ -4,8 +4,8 @@
 
 import dataclasses
 
-from .. import tech
-from ..geometry import spread
+from . import tech
+from .geometry import spread
 
 # The tap holds its contacts as diffusion does, with the larger enclosure on both sides.
 TAP_WIDTH = tech.LICON_1_SIZE + 2 * tech.LICON_5C_DIFF_ONE

@@ -15,12 +15,13 @@ current reference on res_xhigh_po.
 
 ## 2 Use
 
-Two commands build and check everything from source.
+Two commands build and check everything from source, and each first installs
+what it needs on a fresh machine.
 
-| Command | Action |
-|---------|--------|
-| `make` | builds every view of every cell under build/ (GDS and schematic netlists) |
-| `make test` | runs the pytest suite and the three `signoff run` configurations, then prints signoff/pending |
+| Command | Set-up | Action |
+|---------|--------|--------|
+| `make` | the bluprim package and klayout, by pip | builds every view of every cell under build/ (GDS and schematic netlists) |
+| `make test` | pytest by pip, and patch from Debian's packages after reading the package lists | runs the pytest suite, the layout check and the three `signoff run` configurations, then prints signoff/pending |
 
 The `bluprim` command also serves alone. Its subcommands are listed in the
 table below.
@@ -28,7 +29,7 @@ table below.
 | Subcommand | Action |
 |------------|--------|
 | `bluprim gallery [CELL ...]` | draws gallery cells to build/gds and build/spice |
-| `bluprim check-layout GDS NETLIST` | the layout check: centroids, end dummies, switch dummies and guard rings |
+| `bluprim check-layout GDS NETLIST` | the layout check: MOS and MiM centroids, end dummies, switch dummies, and guard rings closed and tied to the body of every MOS and resistor inside |
 | `bluprim expand SOURCE TARGET` | expands the bluprim symbols of an xschem netlist into kit devices |
 | `bluprim symbols [FOLDER]` | writes the xschem symbols of xschem/bluprim from their table |
 
@@ -58,7 +59,7 @@ specification and is never edited.
 ## 4 Tools
 
 Besides `signoff`, the project uses the tools below from the machine's PATH.
-Python 3.11 with klayout and pytest is installed by .ci/run.
+It runs on Python 3.11, and the two make commands install its Python packages.
 
 | Tool | Use |
 |------|-----|
@@ -77,7 +78,7 @@ The source folders are listed in the table below.
 
 | Folder | Contents |
 |--------|----------|
-| bluprim/ | tech, geometry, pattern, devices, primitives, netlist, layout check, gallery and the `bluprim` command |
+| bluprim/ | tech, geometry, pattern, the cell record and the guard ring below the devices, then devices, primitives, netlist, layout check, gallery and the `bluprim` command |
 | xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
 | benches/ | ngspice decks, one folder for each configuration |
 | signoff/ | configurations, locked limits and the open items |
