@@ -197,6 +197,21 @@ def test_resistor_ring_fault_fails(fault, words, tmp_path, capsys):
     assert words in "".join(failures(lines, "ring")), "\n".join(lines)
 
 
+@pytest.mark.parametrize("edit, words", [
+    ((" l=5.16", " l=long"),                    "'long' is not a length"),
+    ((" l=5.16", ""),                           "a res_xhigh_po line needs two ends, the substrate, model and l="),
+    (("res_xhigh_po_0p35", "res_xhigh_po"),     "the res_xhigh_po model sky130_fd_pr__res_xhigh_po is not one"),
+], ids=["garbled length", "no length", "width-less model"])
+def test_unreadable_resistor_line_exits_2(edit, words, tmp_path, capsys):
+    gds, spice = cells.gallery("bp_rxhigh", tmp_path)
+    text = spice.read_text()
+    assert edit[0] in text
+    spice.write_text(text.replace(edit[0], edit[1], 1))
+    code, lines, error = run(capsys, gds, spice)
+    assert code == 2 and not lines
+    assert words in error, error
+
+
 def test_resistor_count_differs(tmp_path, capsys):
     gds, spice = cells.gallery("bp_rxhigh", tmp_path)
     text = spice.read_text()
