@@ -48,17 +48,29 @@ def test_every_gallery_cell(name, tmp_path, capsys):
 # Centroids
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("dx, code", [(5, 0), (10, 1)], ids=["one step", "two steps"])
-def test_centroid_limit(dx, code, tmp_path, capsys):
-    found, lines, _ = run(capsys, *cells.shifted_pair("pair_shifted", dx, tmp_path))
+# Moving one of the two A units of the test MiM array moves A's centroid by half as far.
+
+@pytest.mark.parametrize("build, dx, offset, code", [
+    (cells.shifted_pair, 5,  5.0,  0),
+    (cells.shifted_pair, 10, 10.0, 1),
+    (cells.shifted_mim,  10, 5.0,  0),
+    (cells.shifted_mim,  15, 7.5,  1),
+], ids=["pair one step", "pair two steps", "mim one step", "mim past one step"])
+def test_centroid_limit(build, dx, offset, code, tmp_path, capsys):
+    found, lines, _ = run(capsys, *build("shifted", dx, tmp_path))
     assert found == code, "\n".join(lines)
-    assert f"worst centroid offset x {dx:.1f} nm, y 0.0 nm" in lines[-1]
+    assert f"worst centroid offset x {offset:.1f} nm, y 0.0 nm" in lines[-1]
     assert bool(failures(lines, "centroid")) == bool(code)
 
 
-@pytest.mark.parametrize("main_dx, aux_dx", [(10, 20), (20, 10)])
-def test_worst_centroid_either_order(main_dx, aux_dx, tmp_path, capsys):
-    code, lines, _ = run(capsys, *cells.shifted_pairs("pairs_shifted", main_dx, aux_dx, tmp_path))
+@pytest.mark.parametrize("build, first_dx, second_dx", [
+    (cells.shifted_pairs, 10, 20),
+    (cells.shifted_pairs, 20, 10),
+    (cells.shifted_mims,  20, 40),
+    (cells.shifted_mims,  40, 20),
+], ids=["pairs smaller first", "pairs larger first", "mims smaller first", "mims larger first"])
+def test_worst_centroid_either_order(build, first_dx, second_dx, tmp_path, capsys):
+    code, lines, _ = run(capsys, *build("shifted", first_dx, second_dx, tmp_path))
     assert code == 1
     assert len(failures(lines, "centroid")) == 2
     assert "worst centroid offset x 20.0 nm, y 0.0 nm" in lines[-1]
@@ -135,22 +147,6 @@ def test_mim_gallery_cell_has_its_centroids_checked(name, tmp_path, capsys):
     assert code == 0, "\n".join(lines)
     assert [line for line in lines if line.startswith("PASS centroid: cap_mim_m3_1 ")]
     assert [line for line in lines if line.startswith("PASS mim: ")]
-
-
-@pytest.mark.parametrize("dx, offset, code", [(10, 5.0, 0), (15, 7.5, 1)], ids=["one step", "past one step"])
-def test_mim_centroid_limit(dx, offset, code, tmp_path, capsys):
-    found, lines, _ = run(capsys, *cells.shifted_mim("mim_shifted", dx, tmp_path))
-    assert found == code, "\n".join(lines)
-    assert f"worst centroid offset x {offset:.1f} nm, y 0.0 nm" in lines[-1]
-    assert bool(failures(lines, "centroid")) == bool(code)
-
-
-@pytest.mark.parametrize("first_dx, second_dx", [(20, 40), (40, 20)])
-def test_worst_mim_centroid_either_order(first_dx, second_dx, tmp_path, capsys):
-    code, lines, _ = run(capsys, *cells.shifted_mims("mims_shifted", first_dx, second_dx, tmp_path))
-    assert code == 1
-    assert len(failures(lines, "centroid")) == 2
-    assert "worst centroid offset x 20.0 nm, y 0.0 nm" in lines[-1]
 
 
 def test_mim_unit_missing_from_the_layout_fails(tmp_path, capsys):
