@@ -306,6 +306,11 @@ class Unit:
         return self.box.center()
 
     @property
+    def middle(self):
+        """The exact centre, which may fall on a half nm."""
+        return (self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2
+
+    @property
     def size(self):
         return tuple(sorted((self.box.width(), self.box.height())))
 
@@ -605,7 +610,7 @@ def centroid_sets(sets, units, rings):
                                                      for key, members in groups.items()}
     for (ring, w, l), groups in units.items():
         title = f"{short(tech.MIM_MODEL)} {size_name(w)} x {size_name(l)} um {place_name(ring, rings)}"
-        found[title] = {f"{top}/{bottom}": [(unit.centre.x, unit.centre.y) for unit in members]
+        found[title] = {f"{top}/{bottom}": [unit.middle for unit in members]
                         for (top, bottom), members in groups.items()}
     return found
 

@@ -155,21 +155,6 @@ def test_mim_unit_missing_from_the_layout_fails(tmp_path, capsys):
     assert "the layout draws 15 MiM units (15 of 2 x 2 um), the schematic lists 16" in "".join(failures(lines, "mim"))
 
 
-@pytest.mark.parametrize("edit, words", [
-    ((" w=2 ", " w=two "),        "'two' is not a length"),
-    ((" w=2 l=2", ""),            "a MiM line needs top and bottom plates"),
-    (("cap_mim_m3_1", "cap_mim_m3_2"), "the MiM model sky130_fd_pr__cap_mim_m3_2 is not one the check extracts"),
-], ids=["garbled side", "no sides", "other MiM model"])
-def test_unreadable_mim_line_exits_2(edit, words, tmp_path, capsys):
-    gds, spice = cells.shifted_mim("mim_line", 0, tmp_path)
-    text = spice.read_text()
-    assert edit[0] in text
-    spice.write_text(text.replace(edit[0], edit[1]))
-    code, lines, error = run(capsys, gds, spice)
-    assert code == 2 and not lines
-    assert words in error, error
-
-
 # ------------------------------------------------------------------------------
 # Resistor rings
 # ------------------------------------------------------------------------------
@@ -193,13 +178,24 @@ def test_resistor_ring_fault_fails(fault, words, tmp_path, capsys):
     assert words in "".join(failures(lines, "ring")), "\n".join(lines)
 
 
-@pytest.mark.parametrize("edit, words", [
-    ((" l=5.16", " l=long"),                    "'long' is not a length"),
-    ((" l=5.16", ""),                           "a res_xhigh_po line needs two ends, the substrate, model and l="),
-    (("res_xhigh_po_0p35", "res_xhigh_po"),     "the res_xhigh_po model sky130_fd_pr__res_xhigh_po is not one"),
-], ids=["garbled length", "no length", "width-less model"])
-def test_unreadable_resistor_line_exits_2(edit, words, tmp_path, capsys):
-    gds, spice = cells.gallery("bp_rxhigh", tmp_path)
+def mim_cell(tmp_path):
+    return cells.shifted_mim("mim_line", 0, tmp_path)
+
+
+def resistor_cell(tmp_path):
+    return cells.gallery("bp_rxhigh", tmp_path)
+
+
+@pytest.mark.parametrize("build, edit, words", [
+    (mim_cell,      (" w=2 ", " w=two "),                  "'two' is not a length"),
+    (mim_cell,      (" w=2 l=2", ""),                      "a MiM line needs top and bottom plates"),
+    (mim_cell,      ("cap_mim_m3_1", "cap_mim_m3_2"),      "the MiM model sky130_fd_pr__cap_mim_m3_2 is not one"),
+    (resistor_cell, (" l=5.16", " l=long"),                "'long' is not a length"),
+    (resistor_cell, (" l=5.16", ""),                       "a res_xhigh_po line needs two ends, the substrate, model and l="),
+    (resistor_cell, ("res_xhigh_po_0p35", "res_xhigh_po"), "the res_xhigh_po model sky130_fd_pr__res_xhigh_po is not one"),
+], ids=["garbled side", "no sides", "other MiM model", "garbled length", "no length", "width-less model"])
+def test_unreadable_mim_or_resistor_line_exits_2(build, edit, words, tmp_path, capsys):
+    gds, spice = build(tmp_path)
     text = spice.read_text()
     assert edit[0] in text
     spice.write_text(text.replace(edit[0], edit[1], 1))
