@@ -18,7 +18,7 @@ from . import tech
 MOS_MODELS = set(tech.MODEL.values())
 MOS_NAME   = re.compile(r"__[np]fet_")          # a kit MOS model, drawn or not
 MIM_NAME   = re.compile(r"__cap_mim_")
-RES_MODELS = {f"{tech.RES_XHIGH_MODEL}_{w // 1000}p{w % 1000 // 10:02d}" for w in tech.RES_XHIGH_WIDTHS}
+RES_MODELS = set(tech.RES_XHIGH_MODELS.values())
 RES_NAME   = re.compile(r"__res_xhigh_po")
 RES_DEVICE = "res_xhigh_po"                      # the extractor's class name
 TOLERANCE  = 1e-6                                # nm, for sums of half nm

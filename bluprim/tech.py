@@ -143,6 +143,7 @@ POLYRES                = (66, 13)
 URPM                   = (79, 20)
 RES_XHIGH_MODEL        = "sky130_fd_pr__res_xhigh_po"
 RES_XHIGH_WIDTHS       = (350, 690, 1410, 2850, 5730)   # the only widths the kit models
+RES_XHIGH_MODELS       = {width: f"{RES_XHIGH_MODEL}_{width // 1000}p{width % 1000 // 10:02d}" for width in RES_XHIGH_WIDTHS}
 RES_XHIGH_BODY_MIN     = 500     # the kit's least body length; neither its model nor its generator bounds the longest
 LICON_1C_RES_HEAD      = 2160    # poly head beyond the body (licon.1c + li.5)
 POLYRES_RES_HEAD       = 80      # POLYRES reach into each head

@@ -149,6 +149,14 @@ def test_mim_gallery_cell_has_its_centroids_checked(name, tmp_path, capsys):
     assert [line for line in lines if line.startswith("PASS mim: ")]
 
 
+@pytest.mark.xfail(strict=True, reason="as for MOS pairs, a MiM set counts as matched only where the schematic lists "
+                                        "dummy units of its size, so an array drawn and listed with none goes unchecked")
+def test_mim_array_without_dummies_has_its_centroids_checked(tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.mim_without_dummies("mim_bare", 20, tmp_path))
+    assert code == 1
+    assert failures(lines, "centroid")
+
+
 def test_mim_unit_missing_from_the_layout_fails(tmp_path, capsys):
     code, lines, _ = run(capsys, *cells.mim_without_unit("mim_short", tmp_path))
     assert code == 1

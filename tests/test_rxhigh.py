@@ -45,9 +45,8 @@ def test_reported_length_takes_in_both_heads():
 
 def test_kit_sets_no_longest_body():
     script = Path(os.environ.get("PDK_ROOT", "/absent"), "sky130A/libs.tech/magic/sky130A.tcl").read_text()
-    for width in tech.RES_XHIGH_WIDTHS:
-        suffix = f"{width // 1000}p{width % 1000 // 10:02d}"
-        defaults = re.search(rf"proc sky130::{MODEL}_{suffix}_defaults \{{\}} \{{(.*?)\n\}}", script, re.S)[1]
+    for width, model in tech.RES_XHIGH_MODELS.items():
+        defaults = re.search(rf"proc sky130::{model}_defaults \{{\}} \{{(.*?)\n\}}", script, re.S)[1]
         assert "lmax" not in defaults and f"wmax {width / 1000:.3f}" in defaults
 
 

@@ -33,7 +33,7 @@ class Size:
 
     @property
     def model(self):
-        return f"{tech.RES_XHIGH_MODEL}_{self.w // 1000}p{self.w % 1000 // 10:02d}"
+        return tech.RES_XHIGH_MODELS[self.w]
 
     @property
     def l(self):

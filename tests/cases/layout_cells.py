@@ -235,6 +235,24 @@ def shifted_mims(name, first_dx, second_dx, folder):
     return gds, spice
 
 
+def mim_without_dummies(name, dx, folder):
+    """The small test array drawn and listed without its dummy units, with one A unit moved by dx nm."""
+    cell = caparray(name, *MIM)
+    move_unit(cell.canvas, dx)
+    shapes = cell.canvas.cell.shapes(cell.canvas.index(tech.CAPM))
+    order = sorted(shapes.each(), key=lambda shape: (shape.box.bottom, shape.box.left))
+    letters = [letter for row in MIM[1].split("/") for letter in row]
+    assert len(order) == len(letters)
+    for shape, letter in zip(order, letters):
+        if letter == "d":
+            shapes.erase(shape)
+    devices = [device for device in cell.devices if not device.name.startswith("dummy")]
+    gds, spice = folder / f"{name}.gds", folder / f"{name}.spice"
+    cell.canvas.write(gds)
+    spice.write_text(subckt(name, cell.ports, devices, bare=["VSS"]))
+    return gds, spice
+
+
 def mim_without_unit(name, folder):
     """The small test array with one dummy unit's capm left out of the layout."""
     cell = caparray(name, *MIM)
