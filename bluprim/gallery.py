@@ -15,7 +15,7 @@ from .primitives.caparray import caparray, hold_pair
 from .primitives.diffpair import diffpair
 from .primitives.logic import inv, nand2
 from .primitives.mirror import mirror
-from .primitives.switch import switch
+from .primitives.switch import switch, tgate
 
 
 def pairs_side_by_side(name):
@@ -45,6 +45,7 @@ CELLS = {
     "bp_mirror_p":   lambda name: mirror(name, "pfet_01v8", 2, 1, 2, "dABBAd"),
     "bp_pairs_p":    pairs_side_by_side,
     "bp_switch":     lambda name: switch(name, 1, 0.15),
+    "bp_tgate":      lambda name: tgate(name, 1, 0.15, 6),
     "bp_inv":        lambda name: inv(name, 1, 0.15),
     "bp_nand2":      lambda name: nand2(name, 1, 0.15),
     "bp_rxhigh":     lambda name: resistor(name, 0.35, 5, 4),
@@ -69,6 +70,7 @@ SIZES = {
     "mirror_p":   (lambda name, *size: mirror(name, "pfet_01v8", *size),
                    {"min": (0.42, 0.15, 1, "dABBAd"), "typ": (2, 1, 2, "dBABd/dBABd"), "large": (4, 2, 4, "dBBABBd/dBBABBd")}),
     "switch":     (switch, {"min": (0.84, 0.15), "typ": (2, 0.15), "large": (8, 0.3)}),
+    "tgate":      (tgate, {"min": (0.42, 0.15, 1), "typ": (1, 0.15, 2), "large": (1, 0.15, 8)}),
     "inv":        (inv, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
     "nand2":      (nand2, {"min": (0.42, 0.15), "typ": (1, 0.15), "large": (4, 0.5)}),
     "rxhigh":     (resistor, {"min": (0.35, 0.5, 1), "typ": (1.41, 5, 2), "large": (0.69, 50, 5)}),

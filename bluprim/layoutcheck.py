@@ -711,7 +711,12 @@ def check_rows(sets, fingers, rings):
 
 
 def check_switches(fingers, schematic):
-    """Each nfet and pfet on one pair of source and drain nets has half-size dummies on its hold net."""
+    """Each nfet and pfet on one pair of source and drain nets, as a sampling switch or a transmission gate.
+
+    The schematic tells them apart. A sampling switch lists dummies on one of its nets, its hold net, with
+    its phases as gates, and needs half-size nfet and pfet dummies drawn there; a transmission gate lists
+    none there, and must have none drawn.
+    """
     findings = []
     active = [f for f in fingers if not f.dummy]
     pairs = {}
@@ -730,9 +735,12 @@ def check_switches(fingers, schematic):
         # The hold side is where the schematic puts dummies on the switch's phases
         phases = {*gates[nfet], *gates[pfet]}
         hold = sorted({device.drain for device in schematic if device.dummy and device.gate in phases} & ends)
+        if not hold:
+            findings.append(check_gate(ends, phases, fingers, n_side[0].centre))
+            continue
         if len(hold) != 1:
-            fault = "lists no dummy on either side" if not hold else "lists dummies on both sides"
-            findings.append(Finding(False, "switch", f"{name}: the schematic {fault}, so its hold side is unknown"))
+            findings.append(Finding(False, "switch", f"{name}: the schematic lists dummies on both sides, "
+                                                     "so its hold side is unknown"))
             continue
         hold = hold[0]
         faults = []
@@ -751,6 +759,19 @@ def check_switches(fingers, schematic):
         else:
             findings.append(Finding(True, "switch", f"{name}: half-size nfet and pfet dummies on the hold net {hold}"))
     return findings
+
+
+def check_gate(ends, phases, fingers, where):
+    """A transmission gate, whose schematic lists no dummy on its nets with its phases as gates, has none drawn."""
+    name = f"transmission gate between {' and '.join(sorted(ends))} at {at(where)}"
+    stray = [f for f in fingers if f.dummy and f.drain in ends and f.gate in phases]
+    if not stray:
+        return Finding(True, "tgate", f"{name}: no dummy drawn on its nets, as the schematic lists none")
+    first = stray[0]
+    drawn = f"{len(stray)} {'dummy' if len(stray) == 1 else 'dummies'}"
+    return Finding(False, "tgate", f"{name}: the layout draws {drawn} on its nets with its phases as gates, "
+                                   f"the first, {short(first.model)} on {first.drain} with gate {first.gate}, at "
+                                   f"{at(first.centre)}, where the schematic lists none")
 
 
 def alike(key, net, named):

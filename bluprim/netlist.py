@@ -174,6 +174,8 @@ SYMBOLS = {symbol.name: symbol for symbol in [
            "IN:l OUT:r VDD:t",                      (PFET_TYPE, W, L, FINGERS, PATTERN), "bluprim.primitives.mirror.mirror"),
     Symbol("bp_switch",       "Complementary sampling switch",
            "IN:l HOLD:r PHI:t PHIB:b VDD:t VSS:b",  (W, L),                              "bluprim.primitives.switch.switch"),
+    Symbol("bp_tgate",        "Transmission gate without dummies",
+           "A:l B:r PHI:t PHIB:b VDD:t VSS:b",      (W, L, FINGERS),                     "bluprim.primitives.switch.tgate"),
     Symbol("bp_res_xhigh_po", "Segmented xhigh_po poly resistor",
            "A:l B:r VSS:b",                         (WIDTH, BODY, SEGMENTS),             "bluprim.devices.rxhigh.resistor"),
     Symbol("bp_mim",          "Array of matched MiM capacitor units",

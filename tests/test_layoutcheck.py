@@ -13,6 +13,7 @@ from bluprim.gallery import CELLS
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import layout_cells as cells  # noqa: E402
+import tgate_cells as gates  # noqa: E402
 
 SIX = ["bp_nfet", "bp_pfet", "bp_diffpair_p", "bp_mirror_n", "bp_mirror_p", "bp_pairs_p"]
 
@@ -95,20 +96,69 @@ def test_pair_without_any_dummies_fails(tmp_path, capsys):
     assert failures(lines, "dummies")
 
 
-@pytest.mark.parametrize("dummies, schematic_dummies, dummy_w, fault", [
-    (True,  True,  0.5,   None),
-    (True,  True,  0.505, "pfet_01v8 dummy on HOLD with gate PHI has W 0.505 um, L 0.150 um, wants W 0.500 um"),
-    (False, True,  0.5,   "nfet_01v8 dummy on HOLD with gate PHIB has W 0.000 um"),
-    (False, False, 0.5,   "the schematic lists no dummy on either side"),
-], ids=["with dummies", "one step wide", "without in layout", "without in both"])
-def test_switch_dummies(dummies, schematic_dummies, dummy_w, fault, tmp_path, capsys):
+# Without dummies in the schematic the pieces are a transmission gate, which must have none drawn.
+
+@pytest.mark.parametrize("dummies, schematic_dummies, dummy_w, check, fault", [
+    (True,  True,  0.5,   "switch", None),
+    (True,  True,  0.505, "switch", "pfet_01v8 dummy on HOLD with gate PHI has W 0.505 um, L 0.150 um, wants W 0.500 um"),
+    (False, True,  0.5,   "switch", "nfet_01v8 dummy on HOLD with gate PHIB has W 0.000 um"),
+    (False, False, 0.5,   "tgate",  None),
+    (True,  False, 0.5,   "tgate",  "the layout draws 2 dummies on its nets with its phases as gates, "
+                                    "the first, nfet_01v8 on HOLD with gate PHIB, at ("),
+], ids=["with dummies", "one step wide", "without in layout", "without in both", "without in schematic"])
+def test_switch_dummies(dummies, schematic_dummies, dummy_w, check, fault, tmp_path, capsys):
     code, lines, _ = run(capsys, *cells.switch_pieces("switch_pieces", tmp_path, dummies, schematic_dummies, dummy_w))
+    other = {"switch": "tgate", "tgate": "switch"}[check]
+    assert not [line for line in lines if line.startswith((f"PASS {other}:", f"FAIL {other}:"))], "\n".join(lines)
     if fault is None:
         assert code == 0, "\n".join(lines)
-        assert any(line.startswith("PASS switch:") for line in lines)
+        assert any(line.startswith(f"PASS {check}:") for line in lines)
     else:
         assert code == 1
-        assert fault in "".join(failures(lines, "switch"))
+        assert fault in "".join(failures(lines, check)), "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Sampling switches and transmission gates told apart
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, words", [
+    ("bp_switch",      "PASS switch: switch between HOLD and IN at ("),
+    ("bp_switch_min",  "PASS switch: switch between HOLD and IN at ("),
+    ("bp_tgate",       "PASS tgate: transmission gate between A and B at ("),
+    ("bp_tgate_min",   "PASS tgate: transmission gate between A and B at ("),
+    ("bp_tgate_large", "PASS tgate: transmission gate between A and B at ("),
+])
+def test_gallery_switch_or_gate_is_told_apart(name, words, tmp_path, capsys):
+    code, lines, _ = run(capsys, *cells.gallery(name, tmp_path))
+    assert code == 0, "\n".join(lines)
+    found = [line for line in lines if line.startswith(("PASS switch:", "PASS tgate:"))]
+    assert len(found) == 1 and found[0].startswith(words), "\n".join(lines)
+
+
+@pytest.mark.parametrize("kind, gate", [("nfet_01v8", "PHIB"), ("pfet_01v8", "PHI")])
+def test_gate_with_a_stray_dummy_fails(kind, gate, tmp_path, capsys):
+    code, lines, _ = run(capsys, *gates.stray_dummy("tgate_stray", kind, tmp_path))
+    assert code == 1
+    found = failures(lines, "tgate")
+    assert len(found) == 1, "\n".join(lines)
+    assert (f"the layout draws 1 dummy on its nets with its phases as gates, the first, {kind} on B with gate {gate}, "
+            "at (") in found[0]
+
+
+def test_gate_listed_as_a_switch_fails_without_its_dummies(tmp_path, capsys):
+    code, lines, _ = run(capsys, *gates.listed_dummies("tgate_listed", tmp_path))
+    assert code == 1
+    assert not [line for line in lines if " tgate:" in line]
+    found = "".join(failures(lines, "switch"))
+    assert "nfet_01v8 dummy on B with gate PHIB has W 0.000 um, wants W 1.000 um, L 0.150 um" in found
+    assert "pfet_01v8 dummy on B with gate PHI has W 0.000 um, wants W 1.000 um, L 0.150 um" in found
+
+
+def test_dummies_listed_on_both_sides_fail(tmp_path, capsys):
+    code, lines, _ = run(capsys, *gates.listed_dummies("tgate_both", tmp_path, sides=("A", "B")))
+    assert code == 1
+    assert "the schematic lists dummies on both sides, so its hold side is unknown" in "".join(failures(lines, "switch"))
 
 
 # ------------------------------------------------------------------------------

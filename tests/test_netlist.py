@@ -5,10 +5,12 @@
 import pytest
 
 from bluprim.devices.mos import Device, Terminals, regions, transistor
-from bluprim.netlist import NetlistError, subckt
+from bluprim.geometry import SizeError
+from bluprim.netlist import SYMBOLS, NetlistError, subckt
 from bluprim.pattern import PatternError
 from bluprim.primitives.diffpair import diffpair
 from bluprim.primitives.mirror import mirror
+from bluprim.primitives.switch import tgate
 
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -119,6 +121,31 @@ def test_diffpair_subckt():
     assert all(line[1:4] == ["DN", "INN", "S"] for line in minus)
     assert all(line[4] == "S" for line in found)
     assert all(line[5] == "sky130_fd_pr__pfet_01v8" for line in found)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_tgate_subckt(fingers):
+    text = tgate("t", 0.42, 0.15, fingers).subckt()
+    assert header(text) == [".subckt", "t", "A", "B", "PHI", "PHIB", "VDD", "VSS"]
+    found = instances(text)
+    nfets = [line for line in found if line[5] == NFET]
+    pfets = [line for line in found if line[5] == "sky130_fd_pr__pfet_01v8"]
+
+    # Every finger from A to B, and no dummy
+    assert len(nfets) == len(pfets) == fingers and len(found) == 2 * fingers
+    assert all(line[1:5] == ["B", "PHI", "A", "VSS"] for line in nfets)
+    assert all(line[1:5] == ["B", "PHIB", "A", "VDD"] for line in pfets)
+    assert all(line[6:] == ["w=0.42", "l=0.15"] for line in found)
+
+
+def test_tgate_ports_are_its_symbol_pins():
+    assert tgate("t", 1, 0.15, 1).ports == SYMBOLS["bp_tgate"].ports
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, True])
+def test_tgate_refuses_a_finger_count_that_is_no_whole_number(fingers):
+    with pytest.raises(SizeError, match="must be a whole number of 1 or more"):
+        tgate("t", 1, 0.15, fingers)
 
 
 # ------------------------------------------------------------------------------

@@ -1,17 +1,30 @@
 # ==============================================================================
-# switch.py                  Complementary switch with half-size hold dummies
+# switch.py                  Sampling switch with hold dummies, and transmission gate
 # ==============================================================================
 
 from .. import tech
 from ..devices import mos
 from ..geometry import SizeError, via1
 from ..cell import Primitive
+from ..pattern import parse
+from . import logic
 from .cmos import bar, flatten, join
 
 SWITCH = "S"
 HALF = "H"
+TRANSMISSION = "T"                                        # a transmission gate's fingers
 COLUMN_PITCH = 2 * mos.VIA_REACH + tech.MET2_2_SPACE      # crossover jogs, whose vias may sit side by side
 WELL_GAP     = 3 * COLUMN_PITCH + tech.MET1_2_SPACE       # p+ ring to the pfet half's n-well
+PLAIN_GAP    = logic.WELL_GAP                             # the same without crossovers, as in the logic gates
+
+
+# ------------------------------------------------------------------------------
+# Halves and their joining
+# ------------------------------------------------------------------------------
+
+def drawn(kind, rows, nets, rail):
+    """The draw function of one half: its rows in one ring on rail."""
+    return lambda canvas: mos.draw_rows(canvas, rows, nets, rail, prefix=kind[0].upper())
 
 
 def half(kind, w, l, gate, dummy_gate, rail):
@@ -20,7 +33,25 @@ def half(kind, w, l, gate, dummy_gate, rail):
     nets = {SWITCH: mos.Terminals("HOLD", gate, "IN"), HALF: mos.Terminals("HOLD", dummy_gate, "HOLD")}
     row = mos.Row([SWITCH, HALF], ["IN", "HOLD", "HOLD"], [gate, dummy_gate], {gate: 0, dummy_gate: 1}, size,
                   [size.w, size.w // 2])
-    return lambda canvas: mos.draw_rows(canvas, [row], nets, rail, prefix=kind[0].upper())
+    return drawn(kind, [row], nets, rail)
+
+
+def phase_tracks(halves, what):
+    """The phase tracks left unjoined, which must be the only ones."""
+    if sorted(halves.unjoined) != ["PHI", "PHIB"]:
+        raise AssertionError(f"the {what}'s halves should differ only in their phase tracks")
+    return halves.unjoined
+
+
+def complementary(name, halves, ports):
+    """The joined halves as one flat cell, with the ports and devices of both."""
+    lower, upper = halves.lower, halves.upper
+    return Primitive(name, flatten(halves), ports, lower.ports | upper.ports, lower.devices + upper.devices)
+
+
+# ------------------------------------------------------------------------------
+# Sampling switch
+# ------------------------------------------------------------------------------
 
 
 def column(canvas, x, bottom, top):
@@ -49,9 +80,7 @@ def switch(name, w, l, canvas=None):
     # Phase tracks crossed over in the gap
     # Each half has its own switch gate on the track nearest its row, so that HOLD couples equally to both
     # phases; the phases therefore swap tracks between the halves.
-    gates, top = halves.unjoined, halves.canvas
-    if sorted(gates) != ["PHI", "PHIB"]:
-        raise AssertionError("the switch's halves should differ only in their phase tracks")
+    gates, top = phase_tracks(halves, "switch"), halves.canvas
     near, far = gates["PHI"]["lower"], gates["PHIB"]["lower"]
     gap = halves.lower.ring.outer[2] + tech.MET1_2_SPACE + mos.STRAP // 2
     first, second, third = (gap + COLUMN_PITCH * n for n in range(3))
@@ -66,6 +95,26 @@ def switch(name, w, l, canvas=None):
     column(top, second, far, near)
     bar(top, second, end, near)
 
-    lower, upper = halves.lower, halves.upper
-    ports = ["IN", "HOLD", "PHI", "PHIB", "VDD", "VSS"]
-    return Primitive(name, flatten(halves), ports, lower.ports | upper.ports, lower.devices + upper.devices)
+    return complementary(name, halves, ["IN", "HOLD", "PHI", "PHIB", "VDD", "VSS"])
+
+
+# ------------------------------------------------------------------------------
+# Transmission gate
+# ------------------------------------------------------------------------------
+
+def gate_half(kind, w, l, fingers, gate, rail):
+    """One device of the transmission gate from A to B, of fingers gate fingers on shared diffusion, in one ring."""
+    size = mos.size(kind, w, l, fingers)
+    nets = {TRANSMISSION: mos.Terminals("B", gate, "A")}
+    return drawn(kind, mos.plan_rows(size, parse(TRANSMISSION, dummies=False), nets, rail), nets, rail)
+
+
+def tgate(name, w, l, fingers, canvas=None):
+    """An nfet on PHI and a pfet on PHIB in parallel from A to B, each of fingers gate fingers, without dummies.
+
+    Each phase reaches its own half only, so the phase tracks stay where each half drew them.
+    """
+    halves = join(name, gate_half("nfet_01v8", w, l, fingers, "PHI", "VSS"),
+                  gate_half("pfet_01v8", w, l, fingers, "PHIB", "VDD"), PLAIN_GAP, canvas)
+    phase_tracks(halves, "transmission gate")
+    return complementary(name, halves, ["A", "B", "PHI", "PHIB", "VDD", "VSS"])

@@ -8,8 +8,8 @@ schematic is written from the devices that a primitive was asked for, never
 from its drawing. The primitives are MOS finger rows, guard rings,
 interdigitated differential pairs, common-centroid current mirrors, MiM
 capacitor arrays, the complementary sampling switch with its dummies, the
-res_xhigh_po resistor and logic gates. The first block is a 1.8 V ping-pong autozero
-operational amplifier after the thesis "Design of a Low-power Precision Op Amp
+transmission gate, the res_xhigh_po resistor and logic gates. The first block
+is a 1.8 V ping-pong autozero operational amplifier after the thesis "Design of a Low-power Precision Op Amp
 with Ping-pong Autozero Architecture". Its neighbour is a beta-multiplier
 current reference on res_xhigh_po. Of the amplifier, the sampling path
 ppaz_azswitch is built so far.
