@@ -2,21 +2,22 @@
 # Makefile                   Build every view, test and sign off
 # ==============================================================================
 
-PYTHON   ?= python3
-PATCH    ?= patch
-APT_GET  ?= apt-get
-JOBS     ?= 2
-BUILD    := build
-CONFIGS  := primitives bias ppaz
-BLOCKS   := ppaz_azswitch
-SOURCES  := $(shell find bluprim -name '*.py')
-SYMBOLS  := $(wildcard xschem/bluprim/*.sym)
-XSCHEM   := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
-PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+PYTHON     ?= python3
+PATCH      ?= patch
+APT_GET    ?= apt-get
+JOBS       ?= 2
+BUILD      := build
+CONFIGS    := primitives bias ppaz
+BLOCKS     := ppaz_azswitch
+SCHEMATICS := $(BLOCKS) ppaz_half
+SOURCES    := $(shell find bluprim -name '*.py')
+SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
+XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
+PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks reports check-layout check-gallery check-blocks test pytest pending tools clean
+.PHONY: all gallery blocks schematics reports check-layout check-gallery check-blocks test pytest pending tools clean
 
-all: gallery blocks reports
+all: gallery blocks schematics reports
 
 # ------------------------------------------------------------------------------
 # Set-up: Python packages, and patch for the planted faults
@@ -52,6 +53,8 @@ $(BUILD)/gallery.stamp: $(BUILD)/package.stamp $(SOURCES)
 
 blocks: $(BLOCKS:%=$(BUILD)/gds/%.gds)
 
+schematics: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
+
 # Each run gets its own HOME, whose .xschem folder xschem wants, and keeps
 # its undo in memory so that parallel runs do not share a file.
 $(BUILD)/xschem/%.spice: blocks/ppaz/%.sch $(SYMBOLS)
@@ -60,7 +63,7 @@ $(BUILD)/xschem/%.spice: blocks/ppaz/%.sch $(SYMBOLS)
 	  -o $(BUILD)/xschem $< < /dev/null > $(BUILD)/xschem/$*.txt 2>&1 || { cat $(BUILD)/xschem/$*.txt; exit 1; }
 	test -s $@
 
-.SECONDARY: $(BLOCKS:%=$(BUILD)/xschem/%.spice) $(BLOCKS:%=$(BUILD)/spice/%.spice)
+.SECONDARY: $(SCHEMATICS:%=$(BUILD)/xschem/%.spice) $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
 $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.spice $(BUILD)/package.stamp $(SOURCES)
 	$(PYTHON) -m bluprim.cli expand $< $@
@@ -74,11 +77,16 @@ $(BUILD)/gds/%.gds: $(BUILD)/spice/%.spice blocks/ppaz/%.py $(BUILD)/package.sta
 # Reports: sizing from the kit, and the thesis's equations against transients
 # ------------------------------------------------------------------------------
 
-reports: $(BUILD)/reports/sizing.txt $(BUILD)/reports/equation_check.txt
+reports: $(BUILD)/reports/sizing.txt $(BUILD)/reports/sizing_half.txt $(BUILD)/reports/equation_check.txt
 
 $(BUILD)/reports/sizing.txt: $(BUILD)/package.stamp bluprim/sizing.py signoff/ppaz.limits.toml
 	mkdir -p $(BUILD)/reports
 	$(PYTHON) -m bluprim.sizing --folder $(BUILD)/runs/sizing > $@.part
+	mv $@.part $@
+
+$(BUILD)/reports/sizing_half.txt: $(BUILD)/package.stamp bluprim/sizing_half.py bluprim/sizing.py signoff/ppaz.limits.toml
+	mkdir -p $(BUILD)/reports
+	$(PYTHON) -m bluprim.sizing_half --folder $(BUILD)/runs/sizing_half > $@.part
 	mv $@.part $@
 
 $(BUILD)/reports/equation_check.txt: $(BUILD)/package.stamp bluprim/equationcheck.py bluprim/sizing.py signoff/ppaz.limits.toml
