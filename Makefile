@@ -15,7 +15,7 @@ SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
 XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks schematics reports check-layout check-gallery check-blocks test pytest pending tools clean
+.PHONY: all gallery blocks schematics reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
 
 all: gallery blocks schematics reports
 
@@ -118,6 +118,15 @@ define check_cells
 	done; \
 	exit $$status
 endef
+
+# ------------------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------------------
+
+study-phase-step: $(BUILD)/spice/ppaz_half.spice $(BUILD)/spice/ppaz_azswitch.spice $(BUILD)/package.stamp
+	mkdir -p $(BUILD)/reports
+	$(PYTHON) benches/ppaz/phase_step.py --folder $(BUILD)/runs/phase_step --report $(BUILD)/reports/phase_step.txt.part
+	mv $(BUILD)/reports/phase_step.txt.part $(BUILD)/reports/phase_step.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -172,8 +172,8 @@ C {lab_pin.sym} 2310 570 0 1 {name=l121 lab=VSS}
 C {bluprim/bp_tgate.sym} 2700 0 0 0 {name=xs_cc W=1 L=0.15 fingers=1}
 C {lab_pin.sym} 2580 0 0 0 {name=l122 lab=CC_PLATE}
 C {lab_pin.sym} 2820 0 0 1 {name=l123 lab=GATE_N}
-C {lab_pin.sym} 2780 -70 0 1 {name=l124 lab=PHI_AMP}
-C {lab_pin.sym} 2780 70 0 1 {name=l125 lab=PHIB_AMP}
+C {lab_pin.sym} 2780 -70 0 1 {name=l124 lab=PHIB_NULL}
+C {lab_pin.sym} 2780 70 0 1 {name=l125 lab=PHI_NULL}
 C {lab_pin.sym} 2740 -70 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 2740 70 0 1 {name=l127 lab=VSS}
 C {bluprim/bp_mimcap.sym} 2700 250 0 0 {name=xcc side=9.715 pattern=dddddddd/dAAAAAAd/dAAAAAAd/dAAAAAAd/dAAAAAAd/dAAAAAAd/dAAAAAAd/dddddddd}
@@ -187,8 +187,8 @@ C {lab_pin.sym} 2740 570 0 1 {name=l133 lab=VSS}
 C {bluprim/bp_tgate.sym} 2700 750 0 0 {name=xs_ccn W=1 L=0.15 fingers=1}
 C {lab_pin.sym} 2580 750 0 0 {name=l134 lab=CCN_PLATE}
 C {lab_pin.sym} 2820 750 0 1 {name=l135 lab=HALF_OUT}
-C {lab_pin.sym} 2780 680 0 1 {name=l136 lab=PHI_NULL}
-C {lab_pin.sym} 2780 820 0 1 {name=l137 lab=PHIB_NULL}
+C {lab_pin.sym} 2780 680 0 1 {name=l136 lab=PHIB_AMP}
+C {lab_pin.sym} 2780 820 0 1 {name=l137 lab=PHI_AMP}
 C {lab_pin.sym} 2740 680 0 1 {name=l138 lab=VDD}
 C {lab_pin.sym} 2740 820 0 1 {name=l139 lab=VSS}
 C {bluprim/bp_tgate.sym} 2700 1000 0 0 {name=xs_out W=1 L=0.15 fingers=6}
