@@ -28,20 +28,32 @@ stands in the project.
      - Sizing test of the sizing code's gm against ngspice operating points at
        the three corners, and the loop bench on the schematic and after
        extraction.
-     - Open. The sizing code and the loop bench are not built
-       (unbuilt:sizing, unbuilt:bench_loop).
+     - Partly covered. tests/test_sizing_half.py holds bluprim.sizing_half's
+       main gm within 5 % of the gm at ppaz_half's own operating point at
+       the three corners, and the half_loop bench reads 1.50 MHz or more on
+       the schematic. The same bench after extraction waits for the half's
+       layout (unbuilt:ppaz_half), and ppaz_amp's loop benches are not built
+       (unbuilt:bench_loop).
    * - R2
      - The class-AB loop at L = 0.15 um ran away by drain-induced barrier
        lowering, and the supply current broke its limit at ff_cold.
      - Operating point of ppaz_half's output stage at the three corners and at
        1.62 and 1.98 V, holding the quiescent current within 30 %, and the
        supply bench at ff_cold.
-     - Open. ppaz_half is not built (unbuilt:ppaz_half).
+     - Partly covered. The half_iq bench reads the output stage's current
+       on the schematic at the three corners and at 1.62, 1.8 and 1.98 V.
+       It stays within 30 % but at 1.98 V, where it reads +30.6 % at ss_hot
+       and +32.6 % at ff_cold (ppaz:spec:iq/schematic), and the floating
+       share stays at 29.9 % or more. The supply bench is not built
+       (unbuilt:bench_supply).
    * - R3
      - The auxiliary tail was too small to cancel the offset it must null.
      - DC sweep of the nulling loop with 25 mV either way at the main input,
        and the injection bench at 20 mV as a characterisation case.
-     - Open. ppaz_half and the injection bench are not built.
+     - Partly covered. The half_null bench sweeps the main input's offset
+       to 80 mV either way on the schematic, and nulling cancels it to 100 uV
+       or less up to 50, 52 and 46 mV at tt, ss_hot and ff_cold. The
+       injection bench is not built (unbuilt:bench_inject).
    * - R4
      - Hold droop was budgeted at femtoamperes where the hold node's junctions
        leak tens of picoamperes at 125 C.
@@ -97,7 +109,11 @@ for the plan. Each rule now stands in the open item of the part it governs.
        input. That alone limits the gain to 74 dB against the 80 dB row.
      - The loop bench sets the hold node's level through a 1e12 H inductor,
        so that at 10 Hz the node floats on its extracted coupling.
-     - Open. The loop bench is not built (unbuilt:bench_loop).
+     - Partly covered. The half_loop bench sets the amplifying half's hold
+       node through 1e12 H on a 7.5 pF bench capacitor, and reads 98.4 dB or
+       more on the schematic. The half's extracted coupling row waits for its
+       layout (unbuilt:ppaz_half), and ppaz_amp's loop benches are not built
+       (unbuilt:bench_loop).
    * - S2
      - At a phase change the half that nulled joins OUT with its 7 pF Miller
        capacitor charged to the nulling level. With the half at 0.15 V and OUT
@@ -106,7 +122,13 @@ for the plan. Each rule now stands in the open item of the part it governs.
      - While a half nulls, its signal-phase compensation capacitor leaves the
        half's inner node and keeps its other plate on OUT, so that it holds
        its charge, and nulling has a compensation capacitor of its own.
-     - Open. ppaz_half is not built (unbuilt:ppaz_half).
+     - Covered on the schematic. ppaz_half lifts Cc off GATE_N by S_cc and
+       keeps its other plate on OUT. The phase-change study,
+       build/reports/phase_step.txt from `make study-phase-step`, steps OUT
+       by 1.07 to 2.72 mV as built. With one Cc and no switch it steps OUT by
+       -85 to -99 mV for a difference of -150 mV, and at every difference by
+       1.35 to 1.61 times the charge-sharing estimate. The glitch bench of
+       ppaz_amp is not built (unbuilt:bench_glitch).
 
 3 Third review
 ==============
@@ -176,8 +198,14 @@ below gives each in turn.
      - Cc_null has its own switch at its output-side plate, which floats
        while the half amplifies, so that Cc alone compensates the signal
        loop.
-     - Open. ppaz_half and its phase-change study are not built
-       (unbuilt:ppaz_half, unbuilt:bench_glitch).
+     - Covered on the schematic. S_ccn lifts Cc_null off HALF_OUT while the
+       half amplifies. In the phase-change study, Cc_null left on HALF_OUT
+       adds 0.85 to 1.44 times the estimate to the step as built, -10.7 to
+       -35.2 mV for differences of -50 to -150 mV. The study also found
+       that with the plan's phases GATE_N had neither capacitor for the
+       20 ns gap, and a run of the study on those phases stepped OUT by -35
+       to +78 mV, so S_cc and S_ccn close on the complements of the other
+       phase. The glitch bench is not built (unbuilt:bench_glitch).
    * - T5
      - The plan said that a deck's own definition of vdd would run every
        corner at 1.8 V. signoff writes the corner's parameters after a deck
@@ -185,7 +213,7 @@ below gives each in turn.
        bench writes itself are exposed.
      - low
      - The stated reason is corrected, and a command bench takes the corner
-       from the SIGNOFF_ variables.
+       from the ``SIGNOFF_`` variables.
      - Covered for the benches that exist. The command bench
        azswitch_coupling writes no deck and prints the supply it ran at,
-       and tests/test_ppaz_benches.py fails it when SIGNOFF_VDD is missing.
+       and tests/test_ppaz_benches.py fails it when ``SIGNOFF_VDD`` is missing.

@@ -9,10 +9,11 @@ from its drawing. The primitives are MOS finger rows, guard rings,
 interdigitated differential pairs, common-centroid current mirrors, MiM
 capacitor arrays, the complementary sampling switch with its dummies, the
 transmission gate, the res_xhigh_po resistor and logic gates. The first block
-is a 1.8 V ping-pong autozero operational amplifier after the thesis "Design of a Low-power Precision Op Amp
-with Ping-pong Autozero Architecture". Its neighbour is a beta-multiplier
-current reference on res_xhigh_po. Of the amplifier, the sampling path
-ppaz_azswitch is built so far.
+is a 1.8 V ping-pong autozero operational amplifier after the thesis "Design
+of a Low-power Precision Op Amp with Ping-pong Autozero Architecture". Its
+neighbour is a beta-multiplier current reference on res_xhigh_po. Of the
+amplifier, the sampling path ppaz_azswitch is built through layout, and the
+amplifier half ppaz_half on its schematic.
 
 ## 2 Use
 
@@ -21,7 +22,7 @@ what it needs on a fresh machine.
 
 | Command | Set-up | Action |
 |---------|--------|--------|
-| `make` | the bluprim package and klayout, by pip | builds every view of every cell under build/: GDS, schematic netlists, and the sizing and equation-check reports |
+| `make` | the bluprim package and klayout, by pip | builds every view of every cell under build/: GDS, schematic netlists, the two sizing reports and the equation-check report |
 | `make test` | pytest by pip, and patch from Debian's packages after reading the package lists | runs the pytest suite, the layout check and the three `signoff run` configurations, then prints signoff/pending |
 
 The `bluprim` command also serves alone. Its subcommands are listed in the
@@ -41,12 +42,15 @@ modules also serve as commands, as listed in the table below.
 | Command | Action |
 |---------|--------|
 | `python3 -m bluprim.sizing` | sizes the sampling switch and hold capacitor from kit operating points at the three corners, and prints the report |
+| `python3 -m bluprim.sizing_half --folder F` | sizes ppaz_half's pairs, sinks, compensation capacitors and output stage from kit operating points at the three corners, and prints the report |
 | `python3 -m bluprim.equationcheck --folder F` | compares the thesis's equations 2.4, 2.6, 3.2 and 3.3 with transients of a switch at the three corners |
 
 `make check-layout` runs the layout check on every gallery cell (`make
 check-gallery`) and every block (`make check-blocks`),
 `make reports` writes build/reports/, and `python3 -m pytest` runs the tests
-alone.
+alone. `make study-phase-step` runs the phase-change study of ppaz_half and
+writes build/reports/phase_step.txt. It takes a few minutes and stays outside
+`make test`.
 
 ## 3 Sign-off
 
@@ -90,7 +94,7 @@ The source folders are listed in the table below.
 
 | Folder | Contents |
 |--------|----------|
-| bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, sizing, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan and the `bluprim` command |
+| bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, the netlist splice, the two sizings, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan and the `bluprim` command |
 | blocks/ppaz/ | schematics and floorplan scripts of the amplifier's cells |
 | xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
 | benches/ | ngspice decks, one folder for each configuration |
