@@ -8,16 +8,16 @@ APT_GET    ?= apt-get
 JOBS       ?= 2
 BUILD      := build
 CONFIGS    := primitives bias ppaz
-BLOCKS     := ppaz_azswitch
-SCHEMATICS := $(BLOCKS) ppaz_half
+BLOCKS     := ppaz_azswitch ppaz_half
+SCHEMATICS := $(BLOCKS)
 SOURCES    := $(shell find bluprim -name '*.py')
 SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
 XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks schematics reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
+.PHONY: all gallery blocks schematics pictures reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
 
-all: gallery blocks schematics reports
+all: gallery blocks schematics pictures reports
 
 # ------------------------------------------------------------------------------
 # Set-up: Python packages, and patch for the planted faults
@@ -55,6 +55,8 @@ blocks: $(BLOCKS:%=$(BUILD)/gds/%.gds)
 
 schematics: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
+pictures: $(BLOCKS:%=$(BUILD)/pictures/%.png)
+
 # Each run gets its own HOME, whose .xschem folder xschem wants, and keeps
 # its undo in memory so that parallel runs do not share a file.
 $(BUILD)/xschem/%.spice: blocks/ppaz/%.sch $(SYMBOLS)
@@ -72,6 +74,9 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.spice $(BUILD)/package.stamp $(SOURCES
 # from wherever the package was last installed.
 $(BUILD)/gds/%.gds: $(BUILD)/spice/%.spice blocks/ppaz/%.py $(BUILD)/package.stamp $(SOURCES)
 	PYTHONPATH=. $(PYTHON) blocks/ppaz/$*.py $(BUILD)/xschem/$*.spice $< $@
+
+$(BUILD)/pictures/%.png: $(BUILD)/gds/%.gds bluprim/picture.py bluprim/tech.py $(BUILD)/package.stamp
+	$(PYTHON) -m bluprim.picture $< $@ --cell $*
 
 # ------------------------------------------------------------------------------
 # Reports: sizing from the kit, and the thesis's equations against transients

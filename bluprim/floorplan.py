@@ -9,7 +9,7 @@ import klayout.db as db
 
 from . import netlist, tech
 from .devices import mos
-from .geometry import Canvas, snap
+from .geometry import Canvas, snap, via1
 
 
 class FloorplanError(ValueError):
@@ -233,3 +233,146 @@ def via2_on_track(canvas, x, track, free):
     y = track.bottom + VIA2_PAD_Y // 2 if free == "up" else track.top - VIA2_PAD_Y // 2
     via2(canvas, x, y)
     return y
+
+
+# ------------------------------------------------------------------------------
+# Routing channels
+# ------------------------------------------------------------------------------
+# A channel is a row of vertical met3 lines beside a column of parts. Every
+# part's met2 track runs straight out to its net's line and drops a via2 there,
+# a ring reaches its line by a met1 stub and a via stack, and met4 wires cross
+# from one channel to the other. Lines of nets whose spans do not overlap share
+# a position.
+
+NEIGHBOUR   = tech.MET2_2_SPACE + 30        # track gap under which a via2 pad must lean away
+LINE_GAP    = 1000                          # end to end of two lines in one position
+SLOT        = LINE4 + tech.MET4_2_SPACE     # pitch of met4 wires that cross a channel
+STUB        = 300                           # met1 stubs from rings
+STUB_CLEAR  = 500                           # a ring stub's height to any track that leaves on its side
+SHORTEST    = 400                           # least length of a line between its end taps
+
+
+@dataclasses.dataclass
+class Tap:
+    """One connection onto a channel line: a track's via2, a ring's via stack, or a met4 wire's via3."""
+
+    net: str
+    y: int
+    kind: str                # "track", "ring" or "met4"
+    start: int = 0           # x where the wire leaves its part
+    track: db.Box = None
+    owner: str = ""
+    free: str = "up"
+
+
+class Channel:
+    """Vertical met3 lines at a pitch, position 0 at x0, further positions towards sense (-1 left, +1 right)."""
+
+    def __init__(self, name, x0, sense):
+        self.name = name
+        self.x0 = x0
+        self.sense = sense
+        self.taps = []
+        self.reach = {}          # net: heights its line must also span
+        self.fixed = {}          # net: position
+        self.position = None
+
+    def add(self, tap):
+        self.taps.append(tap)
+        return tap
+
+    def nets(self):
+        return list(dict.fromkeys([tap.net for tap in self.taps] + list(self.reach)))
+
+    def span(self, net):
+        """The lowest and highest heights of the net's line, long enough for met3's least area."""
+        heights = [tap.y for tap in self.taps if tap.net == net] + self.reach.get(net, [])
+        if not heights:
+            raise FloorplanError(f"channel {self.name} has no tap of {net}")
+        return min(heights), max(max(heights), min(heights) + SHORTEST)
+
+    def x(self, net):
+        return self.x0 + self.sense * self.position[net] * LINE3_PITCH
+
+    def width(self):
+        return (max(self.position.values()) + 1) * LINE3_PITCH - tech.MET3_2_SPACE
+
+    def assign(self):
+        """Fixed nets first, then the rest by the left-edge rule, longest spans first on a tie."""
+        spans = {net: self.span(net) for net in self.nets()}
+        used = {}
+
+        def free(position, low, high):
+            return all(high + LINE_GAP <= other_low or other_high + LINE_GAP <= low for other_low, other_high in used.get(position, []))
+
+        self.position = {}
+        for net, position in self.fixed.items():
+            if net not in spans:
+                raise FloorplanError(f"channel {self.name} fixes {net}, which has no tap in it")
+            if not free(position, *spans[net]):
+                raise FloorplanError(f"channel {self.name}: {net} can't take position {position}")
+            used.setdefault(position, []).append(spans[net])
+            self.position[net] = position
+        for net in sorted(spans, key=lambda net: (spans[net][0], spans[net][0] - spans[net][1])):
+            if net in self.position:
+                continue
+            position = 0
+            while not free(position, *spans[net]):
+                position += 1
+            used.setdefault(position, []).append(spans[net])
+            self.position[net] = position
+
+    def lean(self):
+        """Set each track tap's via2 pad to lean away from a neighbouring track that runs on past it."""
+        by_owner = {}
+        for tap in self.taps:
+            if tap.kind == "track":
+                by_owner.setdefault(tap.owner, []).append(tap)
+        for taps in by_owner.values():
+            for tap in taps:
+                reach = abs(self.x(tap.net) - tap.start)
+                above = [other for other in taps if other is not tap and 0 <= other.track.bottom - tap.track.top < NEIGHBOUR]
+                below = [other for other in taps if other is not tap and 0 <= tap.track.bottom - other.track.top < NEIGHBOUR]
+                passing_above = any(abs(self.x(other.net) - other.start) > reach for other in above)
+                passing_below = any(abs(self.x(other.net) - other.start) > reach for other in below)
+                if passing_above and passing_below:
+                    raise FloorplanError(f"{tap.owner}: the via of {tap.net} has a passing track on both sides")
+                tap.free = "down" if passing_above else "up"
+
+    def draw(self, canvas):
+        """The lines, the track ends, the ring stubs and the via3 landings."""
+        for net in self.nets():
+            x = self.x(net)
+            low, high = self.span(net)
+            box(canvas, tech.MET3, x - LINE3 // 2, low - LINE3 // 2, x + LINE3 // 2, high + LINE3 // 2)
+        for tap in self.taps:
+            x = self.x(tap.net)
+            beyond = x + self.sense * VIA2_PAD_X // 2
+            if tap.kind == "track":
+                box(canvas, tech.MET2, tap.start, tap.track.bottom, beyond, tap.track.top)
+                via2_on_track(canvas, x, tap.track, tap.free)
+            elif tap.kind == "ring":
+                box(canvas, tech.MET1, tap.start, tap.y - STUB // 2, x, tap.y + STUB // 2)
+                via1(canvas, x, tap.y)
+                via2(canvas, x, tap.y)
+            else:
+                via3(canvas, x, tap.y)
+
+
+class Slots:
+    """Heights of met4 wires that cross the channels, kept a pitch apart."""
+
+    def __init__(self):
+        self.taken = []
+
+    def take(self, wanted, low=None, high=None):
+        """The free height nearest to wanted, within low and high where given."""
+        for step in range(400):
+            for candidate in (wanted + step * SLOT // 4, wanted - step * SLOT // 4):
+                candidate = snap(candidate)
+                if low is not None and candidate < low or high is not None and candidate > high:
+                    continue
+                if all(abs(candidate - other) >= SLOT for other in self.taken):
+                    self.taken.append(candidate)
+                    return candidate
+        raise FloorplanError(f"no free met4 height near {wanted}")

@@ -177,6 +177,7 @@ MET3_LABEL             = (70, 5)
 VIA3                   = (70, 44)
 MET4                   = (71, 20)
 MET4_LABEL             = (71, 5)
+MET5                   = (72, 20)
 CAPM                   = (89, 44)
 MIM_MODEL              = "sky130_fd_pr__cap_mim_m3_1"
 CAPM_1_WIDTH           = 1000

@@ -30,10 +30,9 @@ stands in the project.
        extraction.
      - Partly covered. tests/test_sizing_half.py holds bluprim.sizing_half's
        main gm within 5 % of the gm at ppaz_half's own operating point at
-       the three corners, and the half_loop bench reads 1.50 MHz or more on
-       the schematic. The same bench after extraction waits for the half's
-       layout (unbuilt:ppaz_half), and ppaz_amp's loop benches are not built
-       (unbuilt:bench_loop).
+       the three corners, and the half_loop bench reads 1.49 MHz or more on
+       the schematic and 1.45 MHz or more after extraction. ppaz_amp's loop
+       benches are not built (unbuilt:bench_loop).
    * - R2
      - The class-AB loop at L = 0.15 um ran away by drain-induced barrier
        lowering, and the supply current broke its limit at ff_cold.
@@ -41,18 +40,19 @@ stands in the project.
        1.62 and 1.98 V, holding the quiescent current within 30 %, and the
        supply bench at ff_cold.
      - Partly covered. The half_iq bench reads the output stage's current
-       on the schematic at the three corners and at 1.62, 1.8 and 1.98 V.
-       It stays within 30 % but at 1.98 V, where it reads +30.6 % at ss_hot
-       and +32.6 % at ff_cold (ppaz:spec:iq/schematic), and the floating
-       share stays at 29.9 % or more. The supply bench is not built
+       after extraction at the three corners and at 1.62, 1.8 and 1.98 V.
+       With cascoded stack feeds it stays within -29.7 % and +27.0 %, the
+       least margin at ff_cold and 1.62 V, and the floating share stays at
+       30.1 % or more. The supply bench is not built
        (unbuilt:bench_supply).
    * - R3
      - The auxiliary tail was too small to cancel the offset it must null.
      - DC sweep of the nulling loop with 25 mV either way at the main input,
        and the injection bench at 20 mV as a characterisation case.
      - Partly covered. The half_null bench sweeps the main input's offset
-       to 80 mV either way on the schematic, and nulling cancels it to 100 uV
-       or less up to 50, 52 and 46 mV at tt, ss_hot and ff_cold. The
+       to 80 mV either way, and nulling cancels it to 100 uV or less up to
+       50, 52 and 46 mV at tt, ss_hot and ff_cold, on the schematic and
+       after extraction alike. The
        injection bench is not built (unbuilt:bench_inject).
    * - R4
      - Hold droop was budgeted at femtoamperes where the hold node's junctions
@@ -110,10 +110,10 @@ for the plan. Each rule now stands in the open item of the part it governs.
      - The loop bench sets the hold node's level through a 1e12 H inductor,
        so that at 10 Hz the node floats on its extracted coupling.
      - Partly covered. The half_loop bench sets the amplifying half's hold
-       node through 1e12 H on a 7.5 pF bench capacitor, and reads 98.4 dB or
-       more on the schematic. The half's extracted coupling row waits for its
-       layout (unbuilt:ppaz_half), and ppaz_amp's loop benches are not built
-       (unbuilt:bench_loop).
+       node through 1e12 H on a 7.5 pF bench capacitor, and reads 98.1 dB or
+       more after extraction. The row hold_coupling reads 0 fF from HALF_OUT
+       and OUT to HOLD in the extracted half. ppaz_amp's loop benches are not
+       built (unbuilt:bench_loop).
    * - S2
      - At a phase change the half that nulled joins OUT with its 7 pF Miller
        capacitor charged to the nulling level. With the half at 0.15 V and OUT
@@ -125,9 +125,9 @@ for the plan. Each rule now stands in the open item of the part it governs.
      - Covered on the schematic. ppaz_half lifts Cc off GATE_N by S_cc and
        keeps its other plate on OUT. The phase-change study,
        build/reports/phase_step.txt from `make study-phase-step`, steps OUT
-       by 1.07 to 2.72 mV as built. With one Cc and no switch it steps OUT by
+       by 1.06 to 2.68 mV as built. With one Cc and no switch it steps OUT by
        -85 to -99 mV for a difference of -150 mV, and at every difference by
-       1.35 to 1.61 times the charge-sharing estimate. The glitch bench of
+       1.35 to 1.60 times the charge-sharing estimate. The glitch bench of
        ppaz_amp is not built (unbuilt:bench_glitch).
 
 3 Third review
@@ -161,8 +161,10 @@ below gives each in turn.
      - Partly covered. bluprim.sizing takes C_x as an input, and the own row
        azswitch_coupling reads 1.054 fF from IN to HOLD in the extracted
        ppaz_azswitch at every corner, against the 1.08 fF that the sizing
-       assumed. The half's own coupling row waits for its layout
-       (unbuilt:ppaz_half).
+       assumed. The half's own row hold_coupling, whose limit of 0.10 fF is
+       what the 90 dB ceiling leaves at ff_cold, reads 0 fF in the extracted
+       ppaz_half. The common-mode rejection is not benched
+       (unbuilt:bench_cmrr).
    * - T2
      - The second simulation meant to restore the resistor's lost temperature
        coefficient used the older model set, whose tc1 is only -1.47e-3. It
@@ -200,8 +202,8 @@ below gives each in turn.
        loop.
      - Covered on the schematic. S_ccn lifts Cc_null off HALF_OUT while the
        half amplifies. In the phase-change study, Cc_null left on HALF_OUT
-       adds 0.85 to 1.44 times the estimate to the step as built, -10.7 to
-       -35.2 mV for differences of -50 to -150 mV. The study also found
+       adds 0.83 to 1.40 times the estimate to the step as built, -10.5 to
+       -34.3 mV for differences of -50 to -150 mV. The study also found
        that with the plan's phases GATE_N had neither capacitor for the
        20 ns gap, and a run of the study on those phases stepped OUT by -35
        to +78 mV, so S_cc and S_ccn close on the complements of the other

@@ -72,12 +72,12 @@ floating pair            xfloat_n             bp_nfet, W 2 um, L 0.5 um
                          xfloat_p             bp_pfet, W 2 um, L 0.15 um
 nfet stack               xstack_n_low, _high  bp_nfet, 2 fingers of W 2 um,
                                               L 0.5 um
-                         xstack_n_feed        bp_pfet, 2 fingers of
-                                              W 2 um, L 1 um
+                         xstack_n_feed,       bp_pfet, 2 fingers of
+                         _feed_cascode        W 2 um, L 1 um
 pfet stack               xstack_p_high, _low, bp_pfet, 2 fingers of W 2 um,
                          xreplica             L 0.15 um
-                         xstack_p_feed        bp_nfet, 2 fingers of
-                                              W 1 um, L 2 um
+                         xstack_p_feed,       bp_nfet, 2 fingers of
+                         _feed_cascode        W 1 um, L 2 um
 output pfet              xout_p, xout_cascode bp_pfet, 12 fingers of W 2 um,
                                               L 0.15 um
 output nfet              xout_n               bp_nfet, 12 fingers of W 2 um,
@@ -94,10 +94,11 @@ The main and auxiliary pairs share the folding nodes FOLD_A and FOLD_B of a
 folded cascode, whose pfet mirror turns the two sides into one drive. The
 floating pair splits that drive between GATE_P and GATE_N, the gates of the
 class-AB output stage. The two stacks set the floating pair's gates, so that
-the output devices carry the quiescent current when no signal flows. In the
-pfet stack, xreplica holds the lower device's drain at the level of the
-floating pfet's drain, and the output pfet has a cascode on the stack's
-gate line.
+the output devices carry the quiescent current when no signal flows. Each
+stack is fed from a bias unit with a cascode on the other bias line, so that
+its current follows the supply less. In the pfet stack, xreplica holds the
+lower device's drain at the level of the floating pfet's drain, and the
+output pfet has a cascode on the stack's gate line.
 
 Cc runs from OUT to GATE_N through S_cc, and Cc_null runs from GATE_N to
 HALF_OUT through S_ccn. The table below gives the phase on which each switch
@@ -159,83 +160,139 @@ signed off on a reference of transistors.
 5 Results
 =========
 
-The figures below come from `signoff sim signoff/ppaz.toml BENCH
---schematic` of the half_loop, half_iq and half_null benches on the
-schematic netlist, run on the sources of commit 27bad42. The
-half's layout is not built, so no figure is after extraction yet.
+The figures below come from `signoff sim signoff/ppaz.toml BENCH` of the
+half_loop, half_iq, half_null and half_coupling benches, once with
+`--schematic` on the schematic netlist and once on the netlist that Magic
+extracted from the layout, on the sources of the commit that closed issue 10.
 
 The loop bench opens each loop at a gate with a series probe. While
 amplifying, the hold node floats from 1 Hz up on a 7.5 pF bench capacitor.
-While nulling, the loop runs through the schematic of ppaz_azswitch. The
-null bench sweeps the main input's offset both ways in 2 mV steps. The null
-range is the lesser of the two offsets, one each way, up to which every
-residual stays within 100 uV, and the residual is the one at zero offset.
-The figures are given in the table below.
+While nulling, the loop runs through ppaz_azswitch. The null bench sweeps the
+main input's offset both ways in 2 mV steps. The null range is the lesser of
+the two offsets, one each way, up to which every residual stays within
+100 uV. The figures are given in the table below, each pair on the
+schematic first and after extraction second.
 
-========== ========= ========= ========= ========== ========== ==========
-Corner     Gain      UGF       PM        Null PM    Null range Residual
-           (dB)      (MHz)     (deg)     (deg)      (mV)       (uV)
-========== ========= ========= ========= ========== ========== ==========
-tt         102.32    1.816     113.3     81.7       50         -0.17
-ss_hot     98.45     1.505     122.9     81.0       52         -0.37
-ff_cold    104.75    2.509     108.7     82.6       46         -0.17
-========== ========= ========= ========= ========== ========== ==========
+========== ============== ============== ============= ============= =========
+Corner     Gain (dB)      UGF (MHz)      PM (deg)      Null PM (deg) Null
+                                                                     range
+                                                                     (mV)
+========== ============== ============== ============= ============= =========
+tt         102.33, 101.89 1.804, 1.736   112.6, 110.4  81.4, 79.4    50, 50
+ss_hot     98.44, 98.11   1.485, 1.445   122.1, 119.7  80.7, 78.9    52, 52
+ff_cold    104.76, 104.33 2.493, 2.380   107.8, 105.5  82.2, 80.0    46, 46
+========== ============== ============== ============= ============= =========
 
 The limits are 86 dB of gain, 1 MHz, 55 degrees for both loops and a null
 range of 40 mV. The quiescent current bench reads the output stage's
 current at each corner's process and temperature, at the three supplies.
-Its figures are given in the table below as the error against 13.45 uA,
-and as the least share of the floating current in either floating device.
+Its figures are given in the table below as the error against 13.45 uA and
+as the least share of the floating current in either floating device. The
+extracted netlist gives the same figures to the printed digits, as a DC
+operating point sees no wiring capacitance.
 
 ========== ========== ========== ========== ========== ========== ==========
 Corner     Error at   Error at   Error at   Share at   Share at   Share at
            1.62 V (%) 1.8 V (%)  1.98 V (%) 1.62 V (%) 1.8 V (%)  1.98 V (%)
 ========== ========== ========== ========== ========== ========== ==========
-tt         -6.3       4.4        12.9       41.0       40.2       39.3
-ss_hot     -1.1       13.7       30.6       43.9       39.7       35.1
-ff_cold    -25.2      17.4       32.6       46.6       32.0       29.9
+tt         -8.7       0.1        5.7        41.2       40.8       40.3
+ss_hot     -6.3       5.8        19.6       45.3       41.2       36.7
+ff_cold    -29.7      15.2       27.0       48.9       31.9       30.1
 ========== ========== ========== ========== ========== ========== ==========
 
 The error limit is 30 % either way and the share limit is 25 %. The error
-misses at 1.98 V at ss_hot and ff_cold, and the row stands open in
-signoff/pending. Four attempts are recorded there, the last of which, own
-wells for the floating and stack pfets, the replica device, low-voltage
-cascode bias inputs and lower density in the loops, is the schematic as
-drawn.
+is met with 0.3 % to spare at ff_cold and 1.62 V, where the stacks of two
+cold devices and their cascoded feeds leave the least headroom. Without the
+feed cascodes the same benches read +30.6 % at ss_hot and +32.6 % at
+ff_cold at 1.98 V, and -25.2 % at ff_cold and 1.62 V.
 
-6 Phase change
+6 Layout
+========
+
+blocks/ppaz/ppaz_half.py places every instance of the expanded netlist and
+fails on an instance that it leaves out or that the netlist lacks. The
+transistors stand in one column, with the auxiliary pair at the bottom edge
+and the output stage and its switches at the top. Small devices share a
+row in pairs, each against its own side. The two MiM arrays stand left of
+the column, Cc at the top beside the output stage and Cc_null below it.
+Every primitive keeps its own guard ring.
+
+A channel of vertical met3 lines runs on each side of the column. Each
+device's met2 tracks run straight out to their nets' lines, and each ring
+reaches its net's line by a met1 stub. A net that both channels carry
+crosses the column once on met4. The ports other than HOLD and HALF_OUT
+end at the top of the right-hand channel, on the side that faces the other
+half. HOLD and HALF_OUT run down to the bottom edge, which faces
+ppaz_azswitch, HOLD at the inner end of the left-hand channel with a VSS
+line beside it and HALF_OUT in the right-hand channel.
+
+The bounding box is 20,368 um2. `make pictures` draws the layout from its
+GDS to build/pictures/ppaz_half.png. DRC on both decks, LVS with ports and
+sizes, and the layout check pass on the cell.
+
+7 Hold coupling
+===============
+
+The gain ceiling that coupling from the output to the hold node sets is
+C_hold / C_x x gm_main / gm_aux (Architecture, section 4.3). For 90 dB it
+asks C_x of at most C_hold x ratio / 10^4.5. The least product falls at
+ff_cold, with 8.00 pF on the extracted hold node and a gm ratio of 4.59,
+and allows 1.161 fF. ppaz_azswitch takes 1.054 fF of it, which leaves
+0.107 fF, and the row hold_coupling allows 0.10 fF.
+
+The half_coupling bench sums the extracted capacitors from HALF_OUT and OUT
+to HOLD, and reads 0 fF at the three corners. HOLD couples only to its own
+pair, its tail node, VREF and the shield. The ceilings that the extracted
+couplings allow are given in the table below, beside the amplifying loop's
+gain after extraction.
+
+========== ========== ========= ============ ============
+Corner     Hold node  gm ratio  Ceiling (dB) Gain (dB)
+           (pF)
+========== ========== ========= ============ ============
+tt         9.08       4.33      91.4         101.89
+ss_hot     10.24      4.27      92.4         98.11
+ff_cold    8.00       4.59      90.8         104.33
+========== ========== ========= ============ ============
+
+The loop bench holds the hold node on a bench capacitor without the
+sampling cell's coupling, so its gain does not include the ceiling. The
+amplifier's clocked gain bench will see both.
+
+8 Phase change
 ==============
 
 `make study-phase-step` runs the half alone in unity gain into 10 pF,
 nulls it for 20 us at a level below OUT, and then changes phase. It
-writes build/reports/phase_step.txt. The arrangements are the half as
-built (a), Cc_null left on HALF_OUT in both phases (b), and one Cc from
-GATE_N to HALF_OUT without either switch (c). The largest step of OUT from
-the phase change to 5 us after PHI_AMP rises is given in the table below,
-for a nulling level 150 mV below OUT.
+writes build/reports/phase_step.txt from the schematic. The arrangements
+are the half as built (a), Cc_null left on HALF_OUT in both phases (b), and
+one Cc from GATE_N to HALF_OUT without either switch (c). The largest step
+of OUT from the phase change to 5 us after PHI_AMP rises is given in the
+table below, for a nulling level 150 mV below OUT.
 
 ========== ============ ============ ============
 Corner     a (mV)       b (mV)       c (mV)
 ========== ============ ============ ============
-tt         1.43         -26.50       -91.54
-ss_hot     1.07         -34.13       -85.12
-ff_cold    2.12         -21.70       -99.34
+tt         1.41         -25.95       -91.27
+ss_hot     1.06         -33.26       -84.87
+ff_cold    2.11         -21.31       -99.08
 ========== ============ ============ ============
 
-At 50 mV below OUT the built half steps by 1.93, 1.41 and 2.72 mV, the
-largest of the study. Arrangements b and c lie within 0.85 to 1.61 times
+At 50 mV below OUT the built half steps by 1.90, 1.39 and 2.68 mV, the
+largest of the study. Arrangements b and c lie within 0.83 to 1.60 times
 the hand estimates of the design review, section 3, item T4 and section
 2, item S2. The study runs the MiM capacitors at the kit's typical
 capacitance at every corner, and the glitch row of ppaz_amp waits for the
 glitch bench.
 
-7 Open items
+9 Open items
 ============
 
-The layout of ppaz_half, its coupling row from HALF_OUT and OUT to the hold
-net, and every row after extraction wait for issue 10's layout
-(unbuilt:ppaz_half). At ss, -40 C and 1.62 V, a crossing outside the
-binding corners, the half's quiescent current falls to 3.9 uA and its
-phase margin to 15 degrees, since the pfet stack then needs two
-source-gate voltages and a saturation voltage. That run stands in the
-crossing study's open item.
+bias_ref is not built, so every figure here rests on the bias stand-in. At
+ss, -40 C and 1.62 V, a crossing outside the binding corners, the half's
+quiescent current falls to 3.6 uA, the floating pfet carries 2.0 % of the
+floating current and the phase margin falls to 19 degrees, since the pfet
+stack then needs two source-gate voltages and a saturation voltage.
+These figures come from the half_iq bench and the half_loop deck on the
+extracted half, with the ss_hot corner's header set to -40 C, and they
+stand in the crossing study's open item.

@@ -22,6 +22,9 @@ STANDIN = CASES / "azswitch_standin.spice"
 SCHEMATIC = ROOT / "build" / "spice" / "ppaz_azswitch.spice"
 COUPLING = BENCHES / "coupling.py"
 
+# The nets of the azswitch_coupling bench, as its command in ppaz.toml gives them.
+AZSWITCH_NETS = ("--from", "IN", "--to", "HOLD")
+
 # The kit's nominal MiM, parameters_cap_nom.spice: 2 fF/um2 over each side
 # grown by 0.15 um.
 MIM_AREA_F_PER_UM2 = 2e-15
@@ -124,8 +127,8 @@ def test_droop_without_its_figure_fails(tmp_path):
 # Coupling
 # ------------------------------------------------------------------------------
 
-def coupling(tmp_path, text=None, path=None, vdd="1.8"):
-    """The coupling bench's run on a netlist, given as text or as a path."""
+def coupling(tmp_path, text=None, path=None, vdd="1.8", nets=AZSWITCH_NETS):
+    """The coupling bench's run on a netlist, given as text or as a path, with the nets as arguments."""
     if text is not None:
         path = tmp_path / "netlist.spice"
         path.write_text(text)
@@ -134,7 +137,7 @@ def coupling(tmp_path, text=None, path=None, vdd="1.8"):
         environment["SIGNOFF_NETLIST"] = str(path)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(COUPLING)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(COUPLING), *nets], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -1,14 +1,22 @@
 # ==============================================================================
-# coupling.py                Capacitance from IN to HOLD in a netlist
+# coupling.py                Capacitance between nets in a netlist
 # ==============================================================================
 
+# A net's pieces after extraction are NET and NET__*. A capacitor between two
+# --from nets, or between two pieces of one net, is left out.
+
+import argparse
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
-NETS = ("IN", "HOLD")
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from bluprim import splice  # noqa: E402
+from bluprim.splice import NetlistError  # noqa: E402
 
 # Magic writes values as 2.70058e-16. SPICE's scale suffixes, as in 1.08f, are
 # read too, and anything else fails.
@@ -16,32 +24,20 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^({NUMBER})(meg|mil|[tgkmunpf])?f?$", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-DEPTH = 20
 
+# Element letters that this bench knows: capacitors, resistors, diodes, MOS
+# and subcircuit or kit-device instances. Any other element might hold a
+# capacitance that the sum would miss, so it fails.
+KNOWN = "crdmx"
 
-class NetlistError(RuntimeError):
-    """A netlist, or a part of one, that this bench can't read."""
+# Where the netlist's elements stand outside any subcircuit, they are flattened
+# as a cell of this name, which no .subckt line can give, having a space.
+TOP_LEVEL = "(top level)"
 
 
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def statements(text):
-    """(line number, tokens) of every statement, continuation lines joined and comments dropped."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError(f"line {number} continues no statement")
-            joined[-1][1].append(stripped[1:])
-            continue
-        joined.append((number, [stripped]))
-    return [(number, re.sub(r"\s*=\s*", "=", " ".join(parts)).split()) for number, parts in joined]
-
 
 def capacitance(text, number):
     """Farads of a SPICE value such as 1.08f, 1.08fF or 1.08e-15."""
@@ -54,121 +50,85 @@ def capacitance(text, number):
     return farads
 
 
-def parse(text):
-    """{cell: (ports, elements)}, with the elements outside any subcircuit under None."""
-    cells = {None: ([], [])}
-    current = None
-    for number, tokens in statements(text):
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise NetlistError(f"line {number}: a subcircuit inside {current}")
-            if len(tokens) < 2:
-                raise NetlistError(f"line {number}: a subcircuit without a name")
-            current = tokens[1].lower()
-            if current in cells:
-                raise NetlistError(f"line {number}: subcircuit {current} defined twice")
-            cells[current] = ([port.lower() for port in tokens[2:] if "=" not in port], [])
-        elif head == ".ends":
-            if current is None:
-                raise NetlistError(f"line {number}: .ends outside a subcircuit")
-            current = None
-        elif head == ".end":
-            break
-        else:
-            cells[current][1].append(element(tokens, number))
-    if current is not None:
-        raise NetlistError(f"subcircuit {current} has no .ends")
-    return cells
+def called(statement, number):
+    """The name in lower case of the subcircuit or model that an instance statement calls, else None."""
+    if statement.startswith(".") or statement[0].lower() != "x":
+        return None
+    return splice.element(statement, number).rest.split()[0].lower()
 
-
-def element(tokens, number):
-    """(kind, name, nodes, subcircuit or value, line number) of one element line."""
-    name = tokens[0].lower()
-    kind = name[0]
-    plain = [token.lower() for token in tokens[1:] if "=" not in token]
-    if kind == "c" and len(tokens) == 4:
-        return "c", name, plain[:2], capacitance(tokens[3], number), number
-    if kind in "rd" and len(plain) >= 3:
-        return kind, name, plain[:2], None, number
-    if kind == "m" and len(plain) >= 5:
-        return kind, name, plain[:4], None, number
-    if kind == "x" and len(plain) >= 2:
-        return kind, name, plain[:-1], plain[-1], number
-    raise NetlistError(f"line {number}: can't read {' '.join(tokens)!r}")
-
-
-# ------------------------------------------------------------------------------
-# Flattening
-# ------------------------------------------------------------------------------
 
 def top(cells):
     """The cell that holds the nets: the lines outside any subcircuit, or else the one subcircuit no other uses."""
-    if cells[None][1]:
-        return None
-    used = {sub for _, elements in cells.values() for kind, _, _, sub, _ in elements if kind == "x"}
-    tops = [name for name in cells if name is not None and name not in used]
+    if any(not statement.startswith(".") for _, statement in cells[None].body):
+        return TOP_LEVEL
+    used = {called(statement, number) for cell in cells.values() for number, statement in cell.body}
+    tops = [cell.name for key, cell in cells.items() if key is not None and key not in used]
     if len(tops) != 1:
         raise NetlistError(f"can't tell the top cell among {', '.join(sorted(tops)) or 'no subcircuit'}")
     return tops[0]
 
 
-def flatten(cells, name, nodes, prefix="", depth=0):
-    """Every element of a cell with its nodes named as at the top. Inner nets get the instance path."""
-    if depth > DEPTH:
-        raise NetlistError(f"subcircuits nest deeper than {DEPTH} levels at {prefix}")
-    elements = cells[name][1]
-    for kind, instance, terminals, detail, number in elements:
-        named = [nodes.get(node, prefix + node) for node in terminals]
-        if kind == "x" and detail in cells:
-            inner_ports = cells[detail][0]
-            if len(inner_ports) != len(named):
-                raise NetlistError(f"line {number}: {len(named)} nodes on {detail}, which has {len(inner_ports)} ports")
-            yield from flatten(cells, detail, dict(zip(inner_ports, named)), f"{prefix}{instance}/", depth + 1)
-        else:
-            yield kind, named, detail, number
+def elements(path):
+    """Every element of the netlist's top cell, flat, with the nets of inner instances under their path."""
+    cells = splice.read(path)
+    try:
+        name = top(cells)
+        if name == TOP_LEVEL:
+            cells[TOP_LEVEL.lower()] = splice.Subcircuit(TOP_LEVEL, (), cells[None].body, False, 0)
+        flat = splice.flatten(cells, name)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None
 
-
-def net(node):
-    """IN or HOLD where the node is that net or one of its pieces (NET__*), else None."""
-    upper = node.upper()
-    for name in NETS:
-        if upper == name or upper.startswith(name + "__"):
-            return name
-    return None
+    # .param, .model and .global lines of the top cell come through as
+    # elements without nodes, and hold no capacitance.
+    found = [item for item in flat.elements if not item.name.startswith(".")]
+    for item in found:
+        if item.letter not in KNOWN:
+            raise NetlistError(f"line {item.line}: can't read {item.text()!r}")
+    return found
 
 
 # ------------------------------------------------------------------------------
 # Coupling
 # ------------------------------------------------------------------------------
 
-def coupling(path):
-    """Farads of every capacitor between a piece of IN and a piece of HOLD, in either order."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"the netlist {path} is missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"can't read {path}: {error}") from None
-    cells = parse(text)
+def nets(sources, target):
+    """The --from nets and the --to net in upper case, each a whole net, none given twice."""
+    wanted = [*sources, target]
+    for name in wanted:
+        if not re.fullmatch(r"[^\s/]+", name) or "__" in name:
+            raise NetlistError(f"{name!r} is not a net's name: a net's pieces NET__* are summed from NET")
+    upper = [name.upper() for name in wanted]
+    if len(set(upper)) != len(upper):
+        raise NetlistError(f"a net is given twice among --from {' '.join(sources)} --to {target}")
+    return frozenset(upper[:-1]), upper[-1]
+
+
+def coupling(path, sources, target):
+    """Farads of every capacitor between a piece of a source net and a piece of the target net, in either order."""
+    sources, target = nets(sources, target)
     touched = set()
     total = 0.0
-    for kind, nodes, detail, number in flatten(cells, top(cells), {}):
-        nets = [net(node) for node in nodes]
-        touched.update(found for found in nets if found)
+    for item in elements(path):
+        bases = [splice.base(node) for node in item.nodes]
+        touched.update(bases)
 
-        # Only direct IN to HOLD capacitance closes the loop around the
-        # auxiliary pair, so a capacitor to any other net is left out.
-        if kind == "c" and sorted(filter(None, nets)) == sorted(NETS):
-            total += detail
+        # Only direct capacitance from a source to the target counts. One to
+        # any other net, or between two source nets, is left out.
+        if item.letter == "c":
+            farads = capacitance(item.rest, item.line)
+            first, second = bases
+            if (first in sources and second == target) or (second in sources and first == target):
+                total += farads
 
         # A kit capacitor's value lies in its model, which this bench can't read.
-        if kind == "x" and "cap" in detail and set(NETS) <= set(nets):
-            raise NetlistError(f"line {number}: kit capacitor {detail} between IN and HOLD")
+        model = item.rest.split()[0].lower() if item.rest else ""
+        if item.letter == "x" and "cap" in model and target in bases and sources & set(bases):
+            raise NetlistError(f"line {item.line}: kit capacitor {model} between "
+                               f"{' or '.join(sorted(sources & set(bases)))} and {target}")
 
     # A net that no element touches was lost or renamed, and would read as no coupling.
-    if missing := [wanted for wanted in NETS if wanted not in touched]:
+    if missing := [name for name in [*sorted(sources), target] if name not in touched]:
         raise NetlistError(f"no element of {path} touches the net {' or '.join(missing)}")
     return total
 
@@ -185,13 +145,19 @@ def supply():
     return volts
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Capacitance from the --from nets to the --to net in "
+                                                 "the netlist named by SIGNOFF_NETLIST, printed as cx_ff")
+    parser.add_argument("--from", dest="sources", action="append", required=True, metavar="NET",
+                        help="a net whose capacitance to the --to net counts; give it once for each net")
+    parser.add_argument("--to", dest="target", required=True, metavar="NET", help="the net coupled to")
+    options = parser.parse_args(argv)
     try:
         vdd = supply()
         path = os.environ.get("SIGNOFF_NETLIST")
         if not path:
             raise NetlistError("SIGNOFF_NETLIST is not set")
-        total = coupling(path)
+        total = coupling(path, options.sources, options.target)
     except NetlistError as error:
         print(f"coupling.py: {error}", file=sys.stderr)
         return 1

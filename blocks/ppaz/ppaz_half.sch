@@ -130,7 +130,7 @@ C {lab_pin.sym} 1250 750 0 0 {name=l87 lab=STACK_N}
 C {lab_pin.sym} 1450 760 0 1 {name=l88 lab=STACK_N_MID}
 C {lab_pin.sym} 1410 820 0 1 {name=l89 lab=VSS}
 C {bluprim/bp_pfet.sym} 1350 1000 0 0 {name=xstack_n_feed type=pfet_01v8 W=2 L=1 fingers=2}
-C {lab_pin.sym} 1450 990 0 1 {name=l90 lab=STACK_N}
+C {lab_pin.sym} 1450 990 0 1 {name=l90 lab=FEED_N}
 C {lab_pin.sym} 1250 1000 0 0 {name=l91 lab=VPT}
 C {lab_pin.sym} 1450 1010 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 1410 930 0 1 {name=l93 lab=VDD}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1700 500 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1900 510 0 1 {name=l104 lab=REPLICA}
 C {lab_pin.sym} 1860 430 0 1 {name=l105 lab=REPLICA}
 C {bluprim/bp_nfet.sym} 1800 750 0 0 {name=xstack_p_feed type=nfet_01v8 W=1 L=2 fingers=2}
-C {lab_pin.sym} 1900 740 0 1 {name=l106 lab=STACK_P}
+C {lab_pin.sym} 1900 740 0 1 {name=l106 lab=FEED_P}
 C {lab_pin.sym} 1700 750 0 0 {name=l107 lab=VNT}
 C {lab_pin.sym} 1900 760 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1860 820 0 1 {name=l109 lab=VSS}
@@ -198,3 +198,13 @@ C {lab_pin.sym} 2780 930 0 1 {name=l142 lab=PHI_AMP}
 C {lab_pin.sym} 2780 1070 0 1 {name=l143 lab=PHIB_AMP}
 C {lab_pin.sym} 2740 930 0 1 {name=l144 lab=VDD}
 C {lab_pin.sym} 2740 1070 0 1 {name=l145 lab=VSS}
+C {bluprim/bp_pfet.sym} 1350 1250 0 0 {name=xstack_n_feed_cascode type=pfet_01v8 W=2 L=1 fingers=2}
+C {lab_pin.sym} 1450 1240 0 1 {name=l146 lab=STACK_N}
+C {lab_pin.sym} 1250 1250 0 0 {name=l147 lab=VPC}
+C {lab_pin.sym} 1450 1260 0 1 {name=l148 lab=FEED_N}
+C {lab_pin.sym} 1410 1180 0 1 {name=l149 lab=VDD}
+C {bluprim/bp_nfet.sym} 1800 1000 0 0 {name=xstack_p_feed_cascode type=nfet_01v8 W=1 L=2 fingers=2}
+C {lab_pin.sym} 1900 990 0 1 {name=l150 lab=STACK_P}
+C {lab_pin.sym} 1700 1000 0 0 {name=l151 lab=VNC}
+C {lab_pin.sym} 1900 1010 0 1 {name=l152 lab=FEED_P}
+C {lab_pin.sym} 1860 1070 0 1 {name=l153 lab=VSS}
