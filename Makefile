@@ -8,14 +8,14 @@ APT_GET    ?= apt-get
 JOBS       ?= 2
 BUILD      := build
 CONFIGS    := primitives bias ppaz
-BLOCKS     := ppaz_azswitch ppaz_half
+BLOCKS     := ppaz_azswitch ppaz_half ppaz_clock
 SCHEMATICS := $(BLOCKS)
 SOURCES    := $(shell find bluprim -name '*.py')
 SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
 XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks schematics pictures reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
+.PHONY: all gallery blocks schematics pictures timing reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
 
 all: gallery blocks schematics pictures reports
 
@@ -77,6 +77,18 @@ $(BUILD)/gds/%.gds: $(BUILD)/spice/%.spice blocks/ppaz/%.py $(BUILD)/package.sta
 
 $(BUILD)/pictures/%.png: $(BUILD)/gds/%.gds bluprim/picture.py bluprim/tech.py $(BUILD)/package.stamp
 	$(PYTHON) -m bluprim.picture $< $@ --cell $*
+
+# The clock's timing diagram, from its bench at tt on the extracted netlists.
+# The second period's edges are drawn, as the bench reads its figures there.
+CLOCK_RUN := $(BUILD)/signoff/ppaz.sim.clock/spec/clock/tt
+
+timing: $(BUILD)/pictures/ppaz_clock_timing.svg
+
+$(BUILD)/pictures/ppaz_clock_timing.svg: benches/ppaz/clock.sp signoff/ppaz.toml $(BLOCKS:%=$(BUILD)/gds/%.gds) bluprim/timing.py
+	rm -f $(CLOCK_RUN)/clock_waves.txt
+	signoff sim signoff/ppaz.toml clock --corner tt
+	test -s $(CLOCK_RUN)/clock_waves.txt
+	$(PYTHON) -m bluprim.timing $(CLOCK_RUN)/clock_waves.txt $@ --after 100000
 
 # ------------------------------------------------------------------------------
 # Reports: sizing from the kit, and the thesis's equations against transients

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import netlist, tech
+from . import guardring, netlist, tech
 from .devices import mos
 from .geometry import Canvas, snap, via1
 
@@ -376,3 +376,218 @@ class Slots:
                     self.taken.append(candidate)
                     return candidate
         raise FloorplanError(f"no free met4 height near {wanted}")
+
+
+# ------------------------------------------------------------------------------
+# Parts in a column
+# ------------------------------------------------------------------------------
+
+# Ports whose track lies in one half of a two-half primitive only
+ONE_SIDED = {("bp_tgate", "PHI"): "left", ("bp_tgate", "PHIB"): "right"}
+
+
+def net_of(part, port):
+    return part.instance.nets[part.primitive.ports.index(port)]
+
+
+def track_ports(part):
+    """The part's ports that run on met2 tracks, lowest first."""
+    found = [port for port in part.primitive.ports if port in part.texts(tech.MET2_LABEL)]
+    return sorted(found, key=lambda port: part.tracks(port)[0][1])
+
+
+def ring_ports(part):
+    """(port, kind, ring) of every ring, kind "p" or "n", matched by the label lying on the ring's tap."""
+    found = []
+    labels = part.texts(tech.MET1_LABEL)
+    for kind in ("p", "n"):
+        try:
+            rings = part.rings(kind)
+        except FloorplanError:
+            continue
+        for ring in rings:
+            inner = ring.enlarged(-guardring.TAP_WIDTH, -guardring.TAP_WIDTH)
+            for port, points in labels.items():
+                if any(ring.contains(point) and not inner.contains(point) for point in points):
+                    found.append((port, kind, ring))
+    if not found:
+        raise FloorplanError(f"{part.instance.name} has no ring with a port label")
+    return found
+
+
+def ring_height(ring, avoid):
+    """A height on the ring's side, STUB_CLEAR or more from every height in avoid, nearest the ring's middle."""
+    low = ring.bottom + guardring.TAP_WIDTH + STUB_CLEAR
+    high = ring.top - guardring.TAP_WIDTH - STUB_CLEAR
+    middle = snap((ring.bottom + ring.top) / 2)
+    for step in range(0, (high - low) // 10 + 2):
+        for y in (middle + step * 10, middle - step * 10):
+            if low <= y <= high and all(abs(y - other) >= STUB_CLEAR for other in avoid):
+                return y
+    raise FloorplanError(f"no free height on the ring from {ring.bottom} to {ring.top}")
+
+
+def choose_sides(part, ports, counts, prefer, forced=None):
+    """{port: "left" or "right"} for the part's track ports, with no three neighbouring tracks on one side.
+
+    prefer(part, port, net) names a side or None. A net without one goes where it has more taps so far.
+    """
+    symbol = part.instance.symbol
+    sides = {}
+    for port in ports:
+        net = net_of(part, port)
+        wanted = forced or ONE_SIDED.get((symbol, port)) or prefer(part, port, net)
+        if wanted is None:
+            wanted = "left" if counts.get((net, "left"), 0) > counts.get((net, "right"), 0) else "right"
+        sides[port] = wanted
+
+    # A track between two others on its side, each closer than NEIGHBOUR, moves to the other side.
+    fixed = set(ports) if forced else {port for port in ports if (symbol, port) in ONE_SIDED}
+    boxes = {port: part.tracks(port)[0][0] for port in ports}
+    for _ in range(len(ports)):
+        moved = False
+        for side in ("left", "right"):
+            run = [port for port in ports if sides[port] == side]
+            for lower, middle, upper in zip(run, run[1:], run[2:]):
+                near = boxes[middle].bottom - boxes[lower].top < NEIGHBOUR and boxes[upper].bottom - boxes[middle].top < NEIGHBOUR
+                same = len({net_of(part, port) for port in (lower, middle, upper)}) < 3
+                if near and not same and middle not in fixed:
+                    sides[middle] = "left" if side == "right" else "right"
+                    moved = True
+                    break
+        if not moved:
+            break
+    return sides
+
+
+class Column:
+    """Rows of parts centred on x = 0, from y = 0 up, with a routing channel on each side.
+
+    A row of two parts puts each against its own channel, so that all its tracks and rings leave that way.
+    """
+
+    def __init__(self, block, rows, row_gap, pair_gap, channel_gap):
+        self.block = block
+        self.rows = rows
+        self.forced = {}
+        y = 0
+        for row in rows:
+            extents = [block.parts[name].primitive.canvas.extent() for name in row]
+            if len(row) == 1:
+                block.place(row[0], -(extents[0].width() // 2), y)
+            elif len(row) == 2:
+                block.place(row[0], -(pair_gap // 2) - extents[0].width(), y)
+                block.place(row[1], pair_gap // 2, y)
+                self.forced[row[0]], self.forced[row[1]] = "left", "right"
+            else:
+                raise FloorplanError(f"a row holds one or two parts, not {len(row)}")
+            y += max(extent.height() for extent in extents) + row_gap
+        self.top = y - row_gap
+        self.parts = [block[name] for row in rows for name in row]
+        left = min(part.box().left for part in self.parts)
+        right = max(part.box().right for part in self.parts)
+        self.left = Channel("left", left - channel_gap - LINE3 // 2, -1)
+        self.right = Channel("right", right + channel_gap + LINE3 // 2, +1)
+        self.slots = Slots()
+        self.crossings = []
+        self.counts = {}
+
+    def channel(self, side):
+        return self.left if side == "left" else self.right
+
+    def tap(self, prefer):
+        """Every part's tracks and rings onto the channels."""
+        counts = self.counts
+        for part in self.parts:
+            name = part.instance.name
+            ports = track_ports(part)
+            sides = choose_sides(part, ports, counts, prefer, self.forced.get(name))
+            heights = {"left": [], "right": []}
+            joined = {}
+            for port in ports:
+                side = sides[port]
+                net = net_of(part, port)
+                track, _ = part.track(port, side)
+                start = track.left + 10 if side == "left" else track.right - 10
+                key = (net, side)
+                heights[side].append(track.center().y)
+                counts[key] = counts.get(key, 0) + 1
+
+                # Neighbouring tracks of one net share a via, their ends joined into one piece.
+                earlier = joined.get(key)
+                if earlier and track.bottom - earlier.track.top < NEIGHBOUR:
+                    merged = earlier.track + track
+                    earlier.track = db.Box(merged.left, merged.bottom, merged.right, merged.top)
+                    earlier.start = min(earlier.start, start) if side == "right" else max(earlier.start, start)
+                    continue
+                joined[key] = self.channel(side).add(Tap(net, track.center().y, "track", start, track, name))
+
+            # A part of two rings, a gate or a transmission gate, has its p+ ring left and its n+ ring right.
+            rings = ring_ports(part)
+            for port, kind, ring in rings:
+                net = net_of(part, port)
+                if name in self.forced:
+                    side = self.forced[name]
+                elif len(rings) == 2:
+                    side = "left" if kind == "p" else "right"
+                else:
+                    side = "left" if counts.get((net, "left"), 0) > counts.get((net, "right"), 0) else "right"
+                counts[(net, side)] = counts.get((net, side), 0) + 1
+                y = ring_height(ring, heights[side])
+                start = ring.left + guardring.TAP_WIDTH // 2 if side == "left" else ring.right - guardring.TAP_WIDTH // 2
+                self.channel(side).add(Tap(net, y, "ring", start, owner=name))
+
+    def cross(self, ports):
+        """One met4 wire over the column for each net that both channels need, the ports on the right."""
+        for net in self.left.nets():
+            if net not in self.right.nets() and net not in ports:
+                continue
+            low, high = self.left.span(net)
+            if net in self.right.nets():
+                other_low, other_high = self.right.span(net)
+                low, high = max(low, other_low), min(high, other_high)
+            y = self.slots.take((low + high) // 2, 0, self.top)
+            self.crossings.append((net, y))
+            self.left.add(Tap(net, y, "met4"))
+            self.right.add(Tap(net, y, "met4"))
+        if missing := [net for net in ports if net not in self.right.nets()]:
+            raise FloorplanError(f"ports {' '.join(missing)} reach neither channel")
+
+    def route(self):
+        """Positions and via leaning in both channels."""
+        for channel in (self.left, self.right):
+            channel.assign()
+            channel.lean()
+
+    def draw(self, canvas):
+        for net, y in self.crossings:
+            box(canvas, tech.MET4, self.left.x(net) - LINE4 // 2, y - LINE4 // 2,
+                self.right.x(net) + LINE4 // 2, y + LINE4 // 2)
+        self.left.draw(canvas)
+        self.right.draw(canvas)
+
+    def labels(self, nets, bottom=()):
+        """One met3 label a net: ports of bottom at a line's lower end, the rest at its upper end."""
+        found = {}
+        for net in dict.fromkeys(list(nets) + self.left.nets() + self.right.nets()):
+            channel = self.right if net in self.right.nets() else self.left
+            low, high = channel.span(net)
+            found[net] = (tech.MET3_LABEL, channel.x(net), low if net in bottom else high)
+        return found
+
+
+def check_listed(block, listed):
+    """The floorplan's names against the schematic's instances, both ways."""
+    if extra := [name for name in listed if name not in block.parts]:
+        raise FloorplanError(f"the floorplan places {' '.join(extra)}, which the schematic of {block.name} lacks")
+    if missing := [name for name in block.parts if name not in listed]:
+        raise FloorplanError(f"the floorplan of {block.name} does not place {' '.join(missing)}")
+
+
+def ports_of(expanded, name):
+    """The ports of a .subckt in an expanded netlist, in order."""
+    for line in Path(expanded).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise FloorplanError(f"{expanded} has no .subckt {name}")

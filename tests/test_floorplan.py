@@ -333,3 +333,44 @@ def test_half_output_runs_apart_from_hold(half):
         if net in left.position and abs(left.position[net] - left.position["HOLD"]) == 1:
             low, high = left.span(net)
             assert high < hold_low or hold_high < low, f"{net} runs next to HOLD"
+
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def clock(tmp_path_factory):
+    """The clock's netlists and its GDS, as drawn by its floorplan, with both channels."""
+    folder = tmp_path_factory.mktemp("ppaz_clock")
+    schematic, target = netlisted("ppaz_clock", folder)
+    _, left, right = floorplan("ppaz_clock").draw(schematic, target, folder / "ppaz_clock.gds")
+    return types.SimpleNamespace(schematic=schematic, target=target, gds=folder / "ppaz_clock.gds", left=left,
+                                 right=right)
+
+
+def test_clock_passes_the_layout_check(clock, capsys):
+    code = layoutcheck.main([str(clock.gds), str(clock.target)])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert "46 MOS devices" in out and "42 closed rings" in out
+
+
+def test_clock_ports_all_reach_the_right_hand_channel(clock):
+    ports = "CLK PHI_A PHIB_A PHI_A_E PHI_B PHIB_B PHI_B_E VDD VSS".split()
+    assert [net for net in ports if net not in clock.right.nets()] == []
+
+
+def test_clock_with_a_gate_left_out_fails(clock, tmp_path):
+    module = floorplan("ppaz_clock")
+    module.COLUMN = [row for row in module.COLUMN if row != ["xearly_b2"]]
+    with pytest.raises(FloorplanError, match="does not place xearly_b2"):
+        module.draw(clock.schematic, clock.target, tmp_path / "ppaz_clock.gds")
+
+
+def test_column_row_of_three_fails(clock, tmp_path):
+    module = floorplan("ppaz_clock")
+    module.COLUMN = [["xnand_a", "xdelay_a1", "xdelay_a2"]] + [row for row in module.COLUMN
+                                                               if row[0] not in ("xnand_a", "xdelay_a1", "xdelay_a2")]
+    with pytest.raises(FloorplanError, match="one or two parts, not 3"):
+        module.draw(clock.schematic, clock.target, tmp_path / "ppaz_clock.gds")

@@ -12,8 +12,8 @@ transmission gate, the res_xhigh_po resistor and logic gates. The first block
 is a 1.8 V ping-pong autozero operational amplifier after the thesis "Design
 of a Low-power Precision Op Amp with Ping-pong Autozero Architecture". Its
 neighbour is a beta-multiplier current reference on res_xhigh_po. Of the
-amplifier, the sampling path ppaz_azswitch and the amplifier half ppaz_half
-are built through layout.
+amplifier, the sampling path ppaz_azswitch, the amplifier half ppaz_half and
+the clock ppaz_clock are built through layout.
 
 ## 2 Use
 
@@ -36,7 +36,7 @@ table below.
 | `bluprim symbols [FOLDER]` | writes the xschem symbols of xschem/bluprim from their table |
 
 A block is entered in xschem under blocks/, netlisted by xschem, expanded by
-`bluprim expand`, and drawn by its floorplan script from that netlist. Four
+`bluprim expand`, and drawn by its floorplan script from that netlist. Five
 modules also serve as commands, as listed in the table below.
 
 | Command | Action |
@@ -45,13 +45,15 @@ modules also serve as commands, as listed in the table below.
 | `python3 -m bluprim.sizing_half --folder F` | sizes ppaz_half's pairs, sinks, compensation capacitors and output stage from kit operating points at the three corners, and prints the report |
 | `python3 -m bluprim.equationcheck --folder F` | compares the thesis's equations 2.4, 2.6, 3.2 and 3.3 with transients of a switch at the three corners |
 | `python3 -m bluprim.picture GDS PNG` | draws a cell's layout to a PNG, as `make pictures` does for every block |
+| `python3 -m bluprim.timing WAVES SVG` | draws a timing diagram around a clock's edges from an ngspice waveform file |
 
 `make check-layout` runs the layout check on every gallery cell (`make
 check-gallery`) and every block (`make check-blocks`),
 `make reports` writes build/reports/, and `python3 -m pytest` runs the tests
 alone. `make study-phase-step` runs the phase-change study of ppaz_half and
 writes build/reports/phase_step.txt. It takes a few minutes and stays outside
-`make test`.
+`make test`. `make timing` runs the clock bench at tt and draws
+build/pictures/ppaz_clock_timing.svg.
 
 ## 3 Sign-off
 
@@ -95,7 +97,7 @@ The source folders are listed in the table below.
 
 | Folder | Contents |
 |--------|----------|
-| bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, the netlist splice, the two sizings, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan with its routing channels, the picture writer and the `bluprim` command |
+| bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, the netlist splice, the two sizings, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan with its routing channels, the picture and timing-diagram writers and the `bluprim` command |
 | blocks/ppaz/ | schematics and floorplan scripts of the amplifier's cells |
 | xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
 | benches/ | ngspice decks, one folder for each configuration |
