@@ -74,8 +74,11 @@ stands in the project.
    * - R6
      - CI could not end within 60 minutes on two cores.
      - A timed `signoff run -j 2` of ppaz.toml with its faults.
-     - Open. The amplifier's benches are not built. The primitives' run is
-       timed in the closing note of each issue.
+     - Partly covered. `signoff run signoff/ppaz.toml -j 2` took 178 s on
+       the sources of commit 5d8ea67, with the sampling path, the half and
+       the clock laid out, their rows judged after extraction at the three
+       corners and the planted fault caught. The amplifier's own benches are
+       not built (unbuilt:ppaz_amp).
    * - R7
      - The layout check wanted every ring tied to a supply, but the input
        pairs' rings are tied to their common source.

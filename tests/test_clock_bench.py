@@ -2,17 +2,15 @@
 # test_clock_bench.py        Clock bench against ideal stand-ins
 # ==============================================================================
 
-import os
 import re
-import subprocess
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from bluprim import spice
 
+import standins
+from standins import figures, parameters, run_ideal, with_parameters
 from test_half_benches import number, spliced
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,45 +65,20 @@ NS = 1e-3
 # ------------------------------------------------------------------------------
 
 def limit(row):
-    """A row's figure, the side of its bound and the bound, from the configuration."""
-    figure, side = ROWS[row]
-    specs = []
-    for name in ("ppaz.limits.toml", "ppaz.toml"):
-        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    found = [spec for spec in specs if spec["name"] == row]
-    assert found, f"the configuration has no row {row}"
-    assert found[0]["figure"] == figure, f"row {row} of the configuration judges {found[0]['figure']}, not {figure}"
-    assert side in found[0], f"row {row} of the configuration has no {side}"
-    return figure.split(".", 1)[1], side, found[0][side]
+    return standins.limit("ppaz", ROWS, row)
 
 
 def judged(found, row):
-    """Whether a run's figures meet a row as signoff judges it: a missing figure fails, and so does a lone max met only by a negative value."""
-    name, side, bound = limit(row)
-    if name not in found:
-        return False
-    return found[name] >= bound if side == "min" else 0 <= found[name] <= bound
+    return standins.judged(found, limit(row))
 
 
 # ------------------------------------------------------------------------------
 # Stand-ins
 # ------------------------------------------------------------------------------
 
-def parameters(text):
-    """{name: value} of the stand-in's .param lines."""
-    return {name.lower(): number(value) for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text)}
-
-
 def resistors(text):
     """{element: value} of the stand-in's R lines, the value being each line's last word."""
     return {words[0].lower(): number(words[-1]) for words in map(str.split, text.splitlines()) if words and words[0][0] in "Rr"}
-
-
-def with_parameters(text, values):
-    """The stand-in with some .param values set, in seconds."""
-    for name, value in values.items():
-        text = spliced(text, rf"^(\.param\s+{name}\s*=\s*)\S+$", rf"\g<1>{value:.9e}")
-    return text
 
 
 def with_resistor(text, element, value):
@@ -254,21 +227,6 @@ RUNS = {
 }
 
 
-def run_ideal(deck, folder):
-    """As spice.run, with the same start-up lines and reading of the log, but without the kit's models."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(spice.INIT) + "\n")
-    (folder / "run.sp").write_text(f"* ideal run\n.temp 27\n{deck}\n.end\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or (fault := spice.FAULT.search(log)):
-        reason = f"exit code {done.returncode}" if done.returncode else fault[0].strip()
-        raise spice.SpiceError(f"ngspice failed in {folder}: {reason}")
-    return spice.values(log)
-
-
 def attempt(name, folder, standin, after):
     """A run's figures, or the error that ended it and the figures its log holds."""
     deck = "\n".join(line for line in DECK.read_text().splitlines()[1:] if line.strip().lower() != ".end")
@@ -284,19 +242,7 @@ def attempt(name, folder, standin, after):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clock")
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {name: pool.submit(attempt, name, folder / name, *case) for name, case in RUNS.items()}
-        yield lambda name: (futures[name].result(), folder / name)
-        for future in futures.values():
-            future.cancel()
-
-
-def figures(runs, name):
-    """The figures of a run that must succeed."""
-    (found, error), _ = runs(name)
-    assert error is None, f"run {name} failed: {error}"
-    return found
+    yield from standins.pooled(RUNS, attempt, tmp_path_factory.mktemp("clock"), 3)
 
 
 def figures_without(runs, name):
