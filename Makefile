@@ -8,7 +8,7 @@ APT_GET    ?= apt-get
 JOBS       ?= 2
 BUILD      := build
 CONFIGS    := primitives bias ppaz
-BLOCKS     := ppaz_azswitch ppaz_half ppaz_clock
+BLOCKS     := ppaz_azswitch ppaz_half ppaz_clock bias_ref
 SCHEMATICS := $(BLOCKS)
 SOURCES    := $(shell find bluprim -name '*.py')
 SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
@@ -57,9 +57,12 @@ schematics: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
 pictures: $(BLOCKS:%=$(BUILD)/pictures/%.png)
 
+vpath %.sch blocks/ppaz blocks/bias
+vpath %.py blocks/ppaz blocks/bias
+
 # Each run gets its own HOME, whose .xschem folder xschem wants, and keeps
 # its undo in memory so that parallel runs do not share a file.
-$(BUILD)/xschem/%.spice: blocks/ppaz/%.sch $(SYMBOLS)
+$(BUILD)/xschem/%.spice: %.sch $(SYMBOLS)
 	mkdir -p $(BUILD)/xschem/$*/.xschem
 	HOME=$(abspath $(BUILD)/xschem/$*) $(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' \
 	  -o $(BUILD)/xschem $< < /dev/null > $(BUILD)/xschem/$*.txt 2>&1 || { cat $(BUILD)/xschem/$*.txt; exit 1; }
@@ -72,8 +75,8 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.spice $(BUILD)/package.stamp $(SOURCES
 
 # The floorplan imports bluprim from this tree, as `python -m` does, and not
 # from wherever the package was last installed.
-$(BUILD)/gds/%.gds: $(BUILD)/spice/%.spice blocks/ppaz/%.py $(BUILD)/package.stamp $(SOURCES)
-	PYTHONPATH=. $(PYTHON) blocks/ppaz/$*.py $(BUILD)/xschem/$*.spice $< $@
+$(BUILD)/gds/%.gds: $(BUILD)/spice/%.spice %.py $(BUILD)/package.stamp $(SOURCES)
+	PYTHONPATH=. $(PYTHON) $(word 2,$^) $(BUILD)/xschem/$*.spice $< $@
 
 $(BUILD)/pictures/%.png: $(BUILD)/gds/%.gds bluprim/picture.py bluprim/tech.py $(BUILD)/package.stamp
 	$(PYTHON) -m bluprim.picture $< $@ --cell $*

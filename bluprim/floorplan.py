@@ -415,6 +415,18 @@ def ring_ports(part):
     return found
 
 
+def pad_ports(part):
+    """(port, centre) of every port labelled on a met1 pad that no ring carries, as a resistor's heads are."""
+    rings = [ring for _, _, ring in ring_ports(part)]
+    found = []
+    for port, points in part.texts(tech.MET1_LABEL).items():
+        for point in points:
+            if not any(ring.contains(point) and not ring.enlarged(-guardring.TAP_WIDTH, -guardring.TAP_WIDTH).contains(point)
+                       for ring in rings):
+                found.append((port, point))
+    return found
+
+
 def ring_height(ring, avoid):
     """A height on the ring's side, STUB_CLEAR or more from every height in avoid, nearest the ring's middle."""
     low = ring.bottom + guardring.TAP_WIDTH + STUB_CLEAR
@@ -522,6 +534,19 @@ class Column:
                     continue
                 joined[key] = self.channel(side).add(Tap(net, track.center().y, "track", start, track, name))
 
+            # A met1 pad, as on a resistor's head, takes a via1 and a met2 stub out of its own side of the part.
+            middle = part.box().center().x
+            for port, point in pad_ports(part):
+                side = self.forced.get(name) or ("left" if point.x < middle else "right")
+                net = net_of(part, port)
+                via1(self.block.top, point.x, point.y)
+                half = mos.TRACK // 2
+                stub = db.Box(point.x - mos.VIA_REACH, point.y - half, point.x + mos.VIA_REACH, point.y + half)
+                start = stub.right - 10 if side == "left" else stub.left + 10
+                heights[side].append(point.y)
+                counts[(net, side)] = counts.get((net, side), 0) + 1
+                self.channel(side).add(Tap(net, point.y, "track", start, stub, name))
+
             # A part of two rings, a gate or a transmission gate, has its p+ ring left and its n+ ring right.
             rings = ring_ports(part)
             for port, kind, ring in rings:
@@ -591,3 +616,21 @@ def ports_of(expanded, name):
         if words[:2] == [".subckt", name]:
             return words[2:]
     raise FloorplanError(f"{expanded} has no .subckt {name}")
+
+
+def draw_column(cell, rows, schematic, expanded, path, row_gap, pair_gap, channel_gap):
+    """A block of one column and its two channels, every port ending on the right, written to path."""
+    block = Block(cell, schematic, expanded)
+    check_listed(block, [name for row in rows for name in row])
+    ports = ports_of(expanded, cell)
+
+    # Parts, channels and ports on the right
+    column = Column(block, rows, row_gap, pair_gap, channel_gap)
+    column.tap(lambda part, port, net: "right" if net in ports else None)
+    column.cross(ports)
+    column.route()
+
+    # Wires and labels
+    column.draw(block.top)
+    block.finish(column.labels(ports), path)
+    return block, column.left, column.right

@@ -13,7 +13,7 @@ import pytest
 from bluprim import layoutcheck, netlist, tech
 from bluprim.devices.mos import TRACK, TRACK_PITCH
 from bluprim.floorplan import (LINE3_PITCH, LINE_GAP, NEIGHBOUR, SHORTEST, SLOT, Block, Channel, FloorplanError, Slots,
-                               Tap)
+                               Tap, pad_ports)
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -26,19 +26,19 @@ def expanded(tmp_path, text=None):
     return path
 
 
-def floorplan(name):
+def floorplan(name, group="ppaz"):
     """A block's floorplan script, loaded as a module."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "blocks" / "ppaz" / f"{name}.py")
+    spec = importlib.util.spec_from_file_location(name, ROOT / "blocks" / group / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-def netlisted(name, folder):
+def netlisted(name, folder, group="ppaz"):
     """A block's xschem netlist and its expansion, both written into folder."""
     sys.path.insert(0, str(ROOT / "tests"))
     from test_netlist_expansion import xschem
-    schematic = xschem(ROOT / "blocks" / "ppaz" / f"{name}.sch", folder / "xschem")
+    schematic = xschem(ROOT / "blocks" / group / f"{name}.sch", folder / "xschem")
     target = folder / f"{name}.spice"
     netlist.expand_file(schematic, target)
     return schematic, target
@@ -374,3 +374,31 @@ def test_column_row_of_three_fails(clock, tmp_path):
                                                                if row[0] not in ("xnand_a", "xdelay_a1", "xdelay_a2")]
     with pytest.raises(FloorplanError, match="one or two parts, not 3"):
         module.draw(clock.schematic, clock.target, tmp_path / "ppaz_clock.gds")
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    """The reference's netlists, its block and GDS, as drawn by its floorplan."""
+    folder = tmp_path_factory.mktemp("bias_ref")
+    schematic, target = netlisted("bias_ref", folder, "bias")
+    block, left, right = floorplan("bias_ref", "bias").draw(schematic, target, folder / "bias_ref.gds")
+    return types.SimpleNamespace(schematic=schematic, target=target, gds=folder / "bias_ref.gds", block=block,
+                                 left=left, right=right)
+
+
+def test_reference_passes_the_layout_check(reference, capsys):
+    code = layoutcheck.main([str(reference.gds), str(reference.target)])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert "28 MOS devices" in out and "16 resistors" in out
+
+
+def test_resistor_heads_reach_their_own_sides(reference):
+    part = Block("bias_ref", reference.schematic, reference.target).parts["xres_nc"]
+    found = {port: point.x < part.box().center().x for port, point in pad_ports(part)}
+    assert found == {"A": True, "B": False}
+    assert "VNC" in reference.left.nets() and "VNT" in reference.right.nets()

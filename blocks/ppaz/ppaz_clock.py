@@ -4,7 +4,7 @@
 
 import sys
 
-from bluprim.floorplan import Block, Column, check_listed, ports_of
+from bluprim.floorplan import draw_column
 
 CELL        = "ppaz_clock"
 STACK_GAP   = 1400      # between gates of the column, beyond the n-well spacing
@@ -19,20 +19,7 @@ COLUMN = [["xclock_inv"],
 
 
 def draw(schematic, expanded, path):
-    block = Block(CELL, schematic, expanded)
-    check_listed(block, [name for row in COLUMN for name in row])
-    ports = ports_of(expanded, CELL)
-
-    # Gates, channels and ports on the right
-    column = Column(block, COLUMN, STACK_GAP, 0, CHANNEL_GAP)
-    column.tap(lambda part, port, net: "right" if net in ports else None)
-    column.cross(ports)
-    column.route()
-
-    # Wires and labels
-    column.draw(block.top)
-    block.finish(column.labels(ports), path)
-    return block, column.left, column.right
+    return draw_column(CELL, COLUMN, schematic, expanded, path, STACK_GAP, 0, CHANNEL_GAP)
 
 
 if __name__ == "__main__":

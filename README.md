@@ -13,7 +13,8 @@ is a 1.8 V ping-pong autozero operational amplifier after the thesis "Design
 of a Low-power Precision Op Amp with Ping-pong Autozero Architecture". Its
 neighbour is a beta-multiplier current reference on res_xhigh_po. Of the
 amplifier, the sampling path ppaz_azswitch, the amplifier half ppaz_half and
-the clock ppaz_clock are built through layout.
+the clock ppaz_clock are built through layout, and so is the reference
+bias_ref.
 
 ## 2 Use
 
@@ -99,6 +100,7 @@ The source folders are listed in the table below.
 |--------|----------|
 | bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, the netlist splice, the two sizings, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan with its routing channels, the picture and timing-diagram writers and the `bluprim` command |
 | blocks/ppaz/ | schematics and floorplan scripts of the amplifier's cells |
+| blocks/bias/ | schematic and floorplan script of the reference |
 | xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
 | benches/ | ngspice decks, one folder for each configuration |
 | signoff/ | configurations, locked limits and the open items |
