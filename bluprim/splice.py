@@ -186,8 +186,8 @@ def parse(text):
     return cells
 
 
-def read(path):
-    """The subcircuits of a netlist file."""
+def load(path):
+    """The text of a netlist file and its subcircuits."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"the netlist {path} is missing")
@@ -196,9 +196,14 @@ def read(path):
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"can't read {path}: {error}") from None
     try:
-        return parse(text)
+        return text, parse(text)
     except NetlistError as error:
         raise NetlistError(f"{path}: {error}") from None
+
+
+def read(path):
+    """The subcircuits of a netlist file."""
+    return load(path)[1]
 
 
 # ------------------------------------------------------------------------------

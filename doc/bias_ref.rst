@@ -105,7 +105,58 @@ the gates below them with 83 mV to spare at ss_hot. On the schematic the
 bias_op figures agree within 0.1 %, and the start-up settles up to 0.6 us
 sooner.
 
-5 Open items
+The iref bench sweeps the supply from 1.6 to 2.0 V and the itemp bench
+the temperature from -40 to 125 C, both reading the nfet copy. Their
+stretch figures are given in the table below.
+
+=============================== ========== ========== ========== ==========
+Figure                          tt         ss_hot     ff_cold    Limit
+=============================== ========== ========== ========== ==========
+line regulation (%/V)           6.76       5.69       215.94     -2 to 2
+span over temperature (%)       50.4       125.4      50.6
+=============================== ========== ========== ========== ==========
+
+The line misses its stretch limit at every corner. At ff_cold the copy
+carries only 0.15 uA at 1.6 V, the same loss of headroom in the cold that
+the crossing below shows. Under the combined models the span holds no
+resistor coefficient.
+
+5 Temperature study
+===================
+
+Under the kit's combined models ngspice drops the xhigh_po body's
+temperature coefficient. benches/bias/restore_tc.py scales every body's
+length in the extracted netlist by 1 + tc1 dT + tc2 dT^2 from 25 C, 0.780
+at 125 C and 1.172 at -40 C, so that a second run restores the
+coefficient. The runs below were made outside CI with the tt header of
+the start-up bench's signoff run, at 1.8 V, on the extracted netlist and
+on its scaled copies. Their figures are given in the table below, each
+pair without the coefficient first and with it second.
+
+=============================== ============== ============== ==============
+Figure                          -40 C          27 C           125 C
+=============================== ============== ============== ==============
+unit current, nfet copy (uA)    0.837, 0.686   1.034          1.359, 1.900
+VREF (V)                        0.232, 0.224   0.258          0.293, 0.314
+VPT less VPC (V)                0.233, 0.224   0.290          0.383, 0.415
+VNC less VNT (V)                0.237, 0.228   0.293          0.385, 0.420
+=============================== ============== ============== ==============
+
+With the coefficient the current rises by 1.84 times from 27 C to 125 C and
+falls to 0.66 times at -40 C. Scaled from the supply budget of the
+architecture, section 4.3, whose typical total is 78.5 uA, the amplifier
+draws about 144 uA at tt and 125 C. At ss_hot the signed-off current of
+1.131 uA grows by the same 1.40 times that the coefficient adds at 125 C,
+which gives 120 uA against the 150 uA limit. The fast-hot crossing with low
+resistance, 1.65 uA without the coefficient, would reach about 175 uA. At
+-40 C the coefficient takes the current to 0.82 times its value without it.
+Scaled so, the half's unity-gain frequency of 2.380 MHz after extraction at
+ff_cold falls to about 1.95 MHz. At tt and -40 C the weak-inversion gm of
+0.66 times the current at 233 K against 300 K gives 0.85 times the tt
+figure, about 1.5 MHz, against the 1 MHz limit. VREF and both cascode
+offsets leave their windows at 125 C with the coefficient.
+
+6 Open items
 ============
 
 The crossings were run once with the start-up bench's decks from the
@@ -113,7 +164,7 @@ signoff runs, their headers changed. At ss, -40 C and 1.62 V the unit
 copies end at 0.03 uA, so the reference or its copies do not come up
 there. At ff, 125 C and 1.62 V the copies settle in 11.0 us. With the
 passives against the transistors, the unit current is 1.68 uA at ss with
-low resistance and capacitance and 0.71 uA at ff with high. These cases
-are listed in the crossing study's open item. The temperature study with
-the resistor's coefficient restored and the reference-current benches are
-not built.
+low resistance and capacitance and 0.71 uA at ff with high. The cold
+start-up, the line regulation, and the misses that the restored
+coefficient shows at 125 C wait for a mend, and stand in the open items of
+the reference and of the crossing study.

@@ -178,8 +178,11 @@ below gives each in turn.
      - The second simulation stays on the combined models and scales each
        xhigh_po body length by 1 + tc1 dT + tc2 dT^2, at 125 C for the supply
        current and at -40 C for the loop rows.
-     - Open. The reference and the amplifier are not built (unbuilt:bias_ref,
-       unbuilt:bench_itemp, unbuilt:ppaz_amp).
+     - Partly covered. benches/bias/restore_tc.py scales the bodies of the
+       extracted reference, and with the coefficient its unit current reads
+       0.686 uA at -40 C and 1.900 uA at 125 C against 1.034 uA at 27 C
+       (datasheet of bias_ref, section 5). The amplifier's own supply and
+       loop runs at those temperatures wait for ppaz_amp (unbuilt:ppaz_amp).
    * - T3
      - A gain read by AC analysis at 10 Hz counts the off sampling switch's
        channel conductance, about 1.9 pS at ff and 125 C, as a coupling to
