@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import guardring, netlist, tech
+from . import guardring, names, netlist, tech
 from .devices import mos
 from .geometry import Canvas, snap, via1
 
@@ -132,7 +132,7 @@ class Block:
     """A block's layout, drawn from the primitives of its xschem netlist, each checked against the expanded netlist."""
 
     def __init__(self, name, schematic, expanded):
-        self.name = name
+        self.name = names.cell(name)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = Canvas(name, self.layout)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import tech
+from . import names, tech
 from .devices.mos import transistor
 from .devices.rxhigh import resistor
 from .geometry import Canvas
@@ -20,6 +20,7 @@ from .primitives.switch import switch, tgate
 
 def pairs_side_by_side(name):
     """The amplifier's main and auxiliary pfet pairs, each in its own n-well, at the least n-well spacing."""
+    names.cell(name)
     layout = db.Layout()
     layout.dbu = 0.001
     top = Canvas(name, layout)

@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from . import tech
+from . import names, tech
 from .geometry import spread
 
 # The tap holds its contacts as diffusion does, with the larger enclosure on both sides.
@@ -59,6 +59,7 @@ def around(canvas, box, kind, net):
 
 def draw(canvas, inner, kind, net):
     """A ring of p+ tap on the substrate (kind "p") or n+ tap in an n-well (kind "n") around the box inner."""
+    names.word(net, "net")
     left, bottom, right, top = inner
     outer = (left - TAP_WIDTH, bottom - TAP_WIDTH, right + TAP_WIDTH, top + TAP_WIDTH)
     ring = Ring(kind, net, outer, inner)

@@ -5,7 +5,7 @@
 import dataclasses
 import re
 
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+from .names import WORD as NAME
 
 
 @dataclasses.dataclass(frozen=True)
@@ -316,8 +316,11 @@ def builder(symbol):
 
 
 def cell_name(instance):
-    """The .subckt of one instance: its symbol, its enclosing subcircuit if any, and its own name."""
-    return "_".join(part for part in (instance.symbol, instance.scope, instance.name) if part)
+    """The .subckt of one instance: its enclosing subcircuit, or its symbol at the top level, and its own name.
+
+    The symbol stays out of a scoped name, since a GDS cell name holds 32 characters at most.
+    """
+    return f"{instance.scope or instance.symbol}_{instance.name}"
 
 
 def expand(text):

@@ -82,7 +82,7 @@ def test_instance_placed_twice_fails(tmp_path):
 
 def test_drawing_that_differs_from_the_expanded_netlist_fails(tmp_path):
     text = netlist.expand(BLOCK.read_text()).replace("w=0.84", "w=0.86", 1)
-    with pytest.raises(FloorplanError, match="xswitch draws a bp_switch_floorplan_block_xswitch that differs"):
+    with pytest.raises(FloorplanError, match="xswitch draws a floorplan_block_xswitch that differs"):
         Block("floorplan_block", BLOCK, expanded(tmp_path, text))
 
 

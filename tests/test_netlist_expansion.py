@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from bluprim import spice
-from bluprim.netlist import SYMBOLS, NetlistError, expand, expand_file, instances, symbol_text
+from bluprim.netlist import SYMBOLS, NetlistError, cell_name, expand, expand_file, instances, symbol_text
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -112,8 +112,8 @@ def test_every_symbol_netlists_as_one_call_with_its_defaults(tmp_path):
         assert instance.parameters == {attribute.name: attribute.read(attribute.default) for attribute in symbol.attributes}
 
     # Every symbol expands as it is placed
-    cells = [line.split()[1] for line in expand(text).splitlines() if line.startswith(".subckt bp_")]
-    assert len(cells) == len(SYMBOLS)
+    cells = [line.split()[1] for line in expand(text).splitlines() if line.startswith(".subckt ")]
+    assert sorted(cells[-len(SYMBOLS):]) == sorted(cell_name(instance) for instance in found)
 
 
 # ------------------------------------------------------------------------------
@@ -163,7 +163,7 @@ def test_amplifier_expansion_calls_no_bluprim_symbol(amplifier):
     cells = subcircuits(amplifier[1])
     calls = [words[-1] for _, lines in cells.values() for words in lines if words[0][0] in "xX" and words[-1] in cells]
     models = {words[5] for _, lines in cells.values() for words in lines if words[0][0] in "xX" and words[-1] not in cells}
-    assert sorted(calls) == ["bp_diffpair_n_schematic_ota_x1", "bp_mirror_p_schematic_ota_x2", "bp_nfet_schematic_ota_x3"]
+    assert sorted(calls) == ["schematic_ota_x1", "schematic_ota_x2", "schematic_ota_x3"]
     assert models == {NFET, PFET}
     assert instances(amplifier[1]) == []
 
@@ -219,14 +219,14 @@ def test_good_netlist_expansion():
     assert "x1 INP INN MID OUT TAIL VSS bp_diffpair_n_x1" in lines
     assert "x2 MID OUT VDD bp_mirror_p_x2" in lines
     assert "x3 TAIL BIAS VSS VSS bp_nfet_x3" in lines
-    assert "x1 A B B bp_mirror_n_load_x1" in lines
-    assert [line for line in lines if line.startswith(("xload", "R1", ".subckt load"))] == ["xload OUT VSS load", "R1 OUT VSS 10k", ".subckt load A B"]
+    assert "x1 A B B load_x1" in lines
+    assert [line for line in lines if line.startswith(("xload", "R1", ".subckt load "))] == ["xload OUT VSS load", "R1 OUT VSS 10k", ".subckt load A B"]
     assert not any(line.startswith("+") for line in lines)
 
     # Subcircuits of their own, before the closing .end
     headers = [line for line in lines if line.startswith(".subckt")]
     assert headers == [".subckt load A B", ".subckt bp_diffpair_n_x1 INP INN DP DN S VSS", ".subckt bp_mirror_p_x2 IN OUT VDD",
-                       ".subckt bp_nfet_x3 D G S VSS", ".subckt bp_mirror_n_load_x1 IN OUT VSS"]
+                       ".subckt bp_nfet_x3 D G S VSS", ".subckt load_x1 IN OUT VSS"]
     assert lines[-1] == ".end" and lines.count(".end") == 1
     cells = subcircuits(text)
     assert [words[5:] for words in cells["bp_nfet_x3"][1]] == [[NFET, "w=0.42", "l=0.15"]]
@@ -236,9 +236,9 @@ def test_good_netlist_expansion():
 def test_expansion_of_an_lvs_netlist_ends_with_the_subcircuits():
     source = ".subckt block A B VSS\nx1 A B VSS bp_mirror_n type=nfet_01v8 W=1 L=1 fingers=2 pattern=dBABd\n.ends\n"
     lines = expand(source).splitlines()
-    assert lines[:3] == [".subckt block A B VSS", "x1 A B VSS bp_mirror_n_block_x1", ".ends"]
-    assert lines[3:5] == ["* bp_mirror_n_block_x1, written by bluprim from its device list", ".subckt bp_mirror_n_block_x1 IN OUT VSS"]
-    assert lines[-1] == ".ends bp_mirror_n_block_x1"
+    assert lines[:3] == [".subckt block A B VSS", "x1 A B VSS block_x1", ".ends"]
+    assert lines[3:5] == ["* block_x1, written by bluprim from its device list", ".subckt block_x1 IN OUT VSS"]
+    assert lines[-1] == ".ends block_x1"
 
 
 @pytest.mark.parametrize("case, words", [

@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from .. import guardring, tech
+from .. import guardring, names, tech
 from ..cell import Primitive
 from ..geometry import Canvas, SizeError, centred, snap, to_nm, via1
 from ..pattern import DUMMY, PatternError, parse
@@ -498,6 +498,7 @@ def pattern_wants_centroid(pattern):
 
 def transistor(name, kind, w, l, fingers=1, canvas=None):
     """One device of fingers gate fingers on shared diffusion, with its drain, gate and source on tracks, in its ring."""
+    names.cell(name)
     size_ = size(kind, w, l, fingers)
     rail = "VDD" if size_.well else "VSS"
     canvas = canvas or Canvas(name)

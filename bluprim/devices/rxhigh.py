@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from .. import guardring, tech
+from .. import guardring, names, tech
 from ..cell import Primitive
 from ..geometry import Canvas, SizeError, centred, snap, to_nm
 from ..netlist import Element, microns
@@ -101,6 +101,7 @@ def draw_port(canvas, x, bottom, size, net):
 
 def resistor(name, width, body, segments, canvas=None):
     """Strips of res_xhigh_po in series from A to B, linked on li alternately at the top and the bottom, in a p+ ring on VSS."""
+    names.cell(name)
     size_ = size(width, body, segments)
     canvas = canvas or Canvas(name)
     pitch = size_.w + STRIP_GAP

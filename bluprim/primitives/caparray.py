@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from .. import guardring, tech
+from .. import guardring, names, tech
 from ..cell import Primitive
 from ..devices import mim
 from ..devices.mos import check_centroids
@@ -85,6 +85,7 @@ def caparray(name, side, pattern, canvas=None):
     Rows run upwards from the first of the pattern. Dummy units have their top plates tied to BOT. A p+ ring
     on VSS gives the substrate its tap.
     """
+    names.cell(name)
     size = mim.unit(side)
     rows, core = read_pattern(pattern)
     letters = core.letters

@@ -2,6 +2,7 @@
 # diffpair.py                Interdigitated differential pairs with dummies
 # ==============================================================================
 
+from .. import names
 from ..devices import mos
 from ..geometry import Canvas
 from ..pattern import PatternError, parse
@@ -13,6 +14,9 @@ def diffpair(name, kind, w, l, fingers, pattern, canvas=None, prefix=""):
 
     A pfet pair sits in its own n-well, whose ring is tied to S. An nfet pair sits in a p+ ring tied to VSS.
     """
+    names.cell(name)
+    if prefix:
+        names.word(prefix + "S", "net")
     size = mos.size(kind, w, l, fingers)
     found = parse(pattern)
     if found.letters != ["A", "B"]:

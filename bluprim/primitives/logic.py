@@ -2,6 +2,7 @@
 # logic.py                   Inverter and two-input NAND from the MOS row
 # ==============================================================================
 
+from .. import names
 from ..devices import mos
 from ..cell import Primitive
 from .cmos import flatten, join
@@ -26,6 +27,7 @@ def gate(name, lower, upper, ports, canvas=None):
 
 def inv(name, w, l, canvas=None):
     """An inverter from A to Y, with nfet and pfet of one width."""
+    names.cell(name)
     lower = half("nfet_01v8", w, l, "A", ["VSS", "Y"], {"A": mos.Terminals("Y", "A", "VSS")}, "VSS", {"A": 0})
     upper = half("pfet_01v8", w, l, "A", ["VDD", "Y"], {"A": mos.Terminals("Y", "A", "VDD")}, "VDD", {"A": 0})
     return gate(name, lower, upper, ["A", "Y", "VDD", "VSS"], canvas)
@@ -33,6 +35,7 @@ def inv(name, w, l, canvas=None):
 
 def nand2(name, w, l, canvas=None):
     """A two-input NAND: nfets in series from Y to VSS, A at the output, and pfets in parallel, all of one width."""
+    names.cell(name)
     levels = {"A": 0, "B": 1}
     series = {"A": mos.Terminals("Y", "A", "X"), "B": mos.Terminals("X", "B", "VSS")}
     lower = half("nfet_01v8", w, l, "BA", ["VSS", "X", "Y"], series, "VSS", levels, internal=["X"])

@@ -2,6 +2,7 @@
 # mirror.py                  Common-centroid current mirrors, 1:1 and 1:N
 # ==============================================================================
 
+from .. import names
 from ..devices import mos
 from ..geometry import Canvas
 from ..pattern import PatternError, parse
@@ -10,6 +11,7 @@ from ..cell import Primitive
 
 def mirror(name, kind, w, l, fingers, pattern, canvas=None):
     """A mirror whose unit A is the diode on IN and whose units B copy it to OUT, in the ratio of their counts."""
+    names.cell(name)
     size = mos.size(kind, w, l, fingers)
     found = parse(pattern)
     if found.letters != ["A", "B"]:

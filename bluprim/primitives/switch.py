@@ -2,7 +2,7 @@
 # switch.py                  Sampling switch with hold dummies, and transmission gate
 # ==============================================================================
 
-from .. import tech
+from .. import names, tech
 from ..devices import mos
 from ..geometry import SizeError, via1
 from ..cell import Primitive
@@ -68,6 +68,7 @@ def switch(name, w, l, canvas=None):
     Each dummy has its source and drain on HOLD and takes the other phase, so that it soaks up the channel
     charge its switch lets go as it opens (thesis section 3.7).
     """
+    names.cell(name)
     width = mos.size("nfet_01v8", w, l).w
     if width % (2 * tech.GRID):
         raise SizeError(f"W = {w:g} um: its half-size dummies would be {width / 2000:g} um, off the {tech.GRID} nm grid")
@@ -114,6 +115,7 @@ def tgate(name, w, l, fingers, canvas=None):
 
     Each phase reaches its own half only, so the phase tracks stay where each half drew them.
     """
+    names.cell(name)
     halves = join(name, gate_half("nfet_01v8", w, l, fingers, "PHI", "VSS"),
                   gate_half("pfet_01v8", w, l, fingers, "PHIB", "VDD"), PLAIN_GAP, canvas)
     phase_tracks(halves, "transmission gate")
