@@ -21,13 +21,29 @@ class SpiceError(RuntimeError):
 
 
 def library(corner="tt"):
+    """The lines of the kit's model library section for a corner, each included file under its full path.
+
+    ngspice's .lib reads the files of every section of the library to pick one, which takes 5 to 6 s of each
+    run; the section's own lines take a fraction of a second and load the same models, as signoff's header does.
+    """
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
     path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not path.is_file():
         raise SpiceError(f"the kit's model library {path} is missing")
-    return f".lib {path} {corner}"
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", corner]:
+            inside = True
+        elif words[:2] == [".endl", corner] and inside:
+            return "\n".join(lines)
+        elif inside and words and words[0].lower() in (".include", ".inc", ".lib"):
+            lines.append(" ".join([words[0], str(path.parent / words[1].strip("'\"")), *words[2:]]))
+        elif inside:
+            lines.append(line)
+    raise SpiceError(f"the kit's model library {path} has no complete section {corner}")
 
 
 def run(deck, folder, corner="tt", temp=27, timeout=600):
