@@ -1,36 +1,75 @@
 # ==============================================================================
-# standins.py                Rows and stand-in parameters shared by bench tests
+# standins.py                Rows, stand-ins and runs shared by bench tests
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bluprim import spice
 
-from test_half_benches import number, spliced
-
 ROOT = Path(__file__).resolve().parent.parent
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
+
+
+# ------------------------------------------------------------------------------
+# Text
+# ------------------------------------------------------------------------------
+
+def spliced(text, pattern, replacement):
+    """The text with one line changed; a text that no longer has that line fails the test."""
+    changed, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
+    assert count == 1, f"the text should have one line matching {pattern}"
+    return changed
+
+
+def number(word):
+    """A SPICE value with its scale suffix, such as 4.7p."""
+    match = VALUE.fullmatch(word)
+    assert match, f"{word} is not a value"
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1)
 
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 
+def specs(configuration):
+    """{row: spec} of a configuration and its locked limits."""
+    found = []
+    for name in (f"{configuration}.limits.toml", f"{configuration}.toml"):
+        found += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    return {spec["name"]: spec for spec in found}
+
+
 def limit(configuration, rows, row):
     """A row's figure, the side of its bound and the bound, from a configuration and its locked limits."""
     figure, side = rows[row]
-    specs = []
-    for name in (f"{configuration}.limits.toml", f"{configuration}.toml"):
-        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    found = [spec for spec in specs if spec["name"] == row]
+    found = specs(configuration).get(row)
     assert found, f"the configuration has no row {row}"
-    assert found[0]["figure"] == figure, f"row {row} of the configuration judges {found[0]['figure']}, not {figure}"
-    assert side in found[0], f"row {row} of the configuration has no {side}"
-    return figure.split(".", 1)[1], side, found[0][side]
+    assert found["figure"] == figure, f"row {row} of the configuration judges {found['figure']}, not {figure}"
+    assert side in found, f"row {row} of the configuration has no {side}"
+    return figure.split(".", 1)[1], side, found[side]
+
+
+def met(found, row, configuration):
+    """Whether a run's figures meet both bounds of a configuration's row as signoff judges it.
+
+    A missing figure fails, and so does a lone max met only by a negative value.
+    """
+    spec = specs(configuration)[row]
+    name = spec["figure"].split(".", 1)[1].lower()
+    if name not in found:
+        return False
+    least = spec.get("min", 0 if "max" in spec else -math.inf)
+    return least <= found[name] <= spec.get("max", math.inf)
 
 
 def judged(found, bound):
@@ -73,11 +112,62 @@ def pooled(cases, attempt, folder, workers):
             future.cancel()
 
 
+def attempts(deck, kit, loads="", ideal_devices=""):
+    """The attempt function of a bench deck's cases, for pooled.
+
+    A case named in kit runs on the kit's models, and every other on ideal
+    devices. Each run is the case's stand-in, the loads, the ideal devices
+    where the case takes them, the deck without its title and .end, and the
+    case's own closing lines. An attempt returns the run's figures, or the
+    error that ended it and the figures its log holds.
+    """
+    body = "\n".join(line for line in Path(deck).read_text().splitlines()[1:] if line.strip().lower() != ".end")
+
+    def attempt(name, folder, standin, after):
+        simulate, devices = (spice.run, "") if name in kit else (run_ideal, ideal_devices)
+        try:
+            return simulate(standin + loads + devices + body + after, folder), None
+        except spice.SpiceError as error:
+            try:
+                return spice.values((folder / "run.log").read_text()), error
+            except (OSError, spice.SpiceError):
+                return {}, error
+    return attempt
+
+
 def figures(runs, name):
     """The figures of a run that must succeed."""
     (found, error), _ = runs(name)
     assert error is None, f"run {name} failed: {error}"
     return found
+
+
+def header(folder, corner="tt", temp=27):
+    """A model header for a command bench, as signoff writes one for a corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(f"{spice.library(corner)}\n.temp {temp}\n")
+    return path
+
+
+def command(script, *arguments, timeout=300, **variables):
+    """A command bench's run from the project's root, with only the SIGNOFF_ variables given that are not None."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({f"SIGNOFF_{name}": str(value) for name, value in variables.items() if value is not None})
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+
+
+def printed(done):
+    """The figures that a command printed, which must have succeeded."""
+    assert done.returncode == 0, done.stderr
+    return spice.values(done.stdout)
+
+
+def refused(done, words):
+    """A command that must have failed, with words in its message."""
+    assert done.returncode != 0, done.stdout
+    assert words in done.stderr, done.stderr
 
 
 def run_ideal(deck, folder, timeout=600):

@@ -2,12 +2,13 @@
 # test_benches.py            Primitive benches against known answers
 # ==============================================================================
 
-import re
 from pathlib import Path
 
 import pytest
 
 from bluprim import gallery, spice
+
+from standins import spliced
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "primitives"
@@ -22,13 +23,6 @@ def bench(name):
 
 def schematic(cell):
     return gallery.CELLS[cell](cell).subckt()
-
-
-def spliced(deck, pattern, replacement):
-    """The deck with one line changed; a bench that no longer has that line fails the test."""
-    changed, count = re.subn(pattern, replacement, deck, flags=re.M | re.I)
-    assert count == 1, f"the bench should have one line matching {pattern}"
-    return changed
 
 
 # ------------------------------------------------------------------------------

@@ -2,10 +2,6 @@
 # test_bias_op.py            Operating-point bench of bias_ref, known answers
 # ==============================================================================
 
-import os
-import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +9,7 @@ import pytest
 
 from bluprim import spice
 
-from standins import judged, limit
+from standins import command, header, judged, limit, printed, spliced
 
 ROOT      = Path(__file__).resolve().parent.parent
 BENCH     = ROOT / "benches" / "bias" / "bias_op.py"
@@ -40,18 +36,11 @@ def bound(key):
     return limit("bias", {ROW_NAMES[key]: (figure, side)}, ROW_NAMES[key])
 
 
-def changed(text, pattern, replacement):
-    """The text with one line changed; a text that no longer has that line fails the test."""
-    result, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
-    assert count == 1, f"the text should have one line matching {pattern}"
-    return result
-
-
 def variant(folder, *edits):
     """A copy of the stand-in with lines changed."""
     text = STANDIN.read_text()
     for pattern, replacement in edits:
-        text = changed(text, pattern, replacement)
+        text = spliced(text, pattern, replacement)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / STANDIN.name
     path.write_text(text)
@@ -61,21 +50,11 @@ def variant(folder, *edits):
 def run(folder, netlist, vdd="1.8", schematic=None, unset=()):
     """The bench's run on a netlist at tt, as signoff would start it."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"{spice.library('tt')}\n.temp 27\n")
     (folder / "run").mkdir(exist_ok=True)
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_VDD=vdd, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder / "run"))
+    variables = {"VDD": vdd, "HEADER": header(folder), "NETLIST": netlist, "DIR": folder / "run"}
     for name in unset:
-        del environment[name]
-    command = [sys.executable, str(BENCH), "--schematic", str(schematic or netlist)]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return spice.values(done.stdout)
+        variables[name.removeprefix("SIGNOFF_")] = None
+    return command(BENCH, "--schematic", schematic or netlist, timeout=120, **variables)
 
 
 # ------------------------------------------------------------------------------
@@ -143,7 +122,7 @@ print iref_n_ua iref_p_ua
 # ------------------------------------------------------------------------------
 
 def test_bias_op_reads_known_levels(runs):
-    found = figures(runs["known"])
+    found = printed(runs["known"])
     assert found["vdd"] == 1.62
     assert found["startup_ua"] == pytest.approx(0.1, rel=1e-3)
     assert found["vref_v"] == pytest.approx(0.25, abs=1e-5)
@@ -157,7 +136,7 @@ def test_bias_op_reads_known_levels(runs):
 # conducts. That catches a swapped sense, swapped gates or a wrong drain
 # level.
 def test_bias_op_copies_agree_with_device_currents(runs, tmp_path):
-    found = figures(runs["known"])
+    found = printed(runs["known"])
     direct = copies(1.62, 0.62, 0.32, 0.95, 0.7, tmp_path)
     assert found["iref_n_ua"] > 0.1 and found["iref_p_ua"] > 0.1
     assert found["iref_n_ua"] == pytest.approx(direct["iref_n_ua"], rel=1e-4)
@@ -181,7 +160,7 @@ def test_bias_op_copies_agree_with_device_currents(runs, tmp_path):
     ("outside_high", "nc_high",        False),
 ])
 def test_bias_op_judged_at_its_limits(runs, case, key, holds):
-    found = figures(runs[case])
+    found = printed(runs[case])
     figure, side, value = bound(key)
     assert found[figure] == pytest.approx(value, abs=1.5e-3)
     assert judged(found, (figure, side, value)) is holds

@@ -10,8 +10,7 @@ import pytest
 from bluprim import spice
 
 import standins
-from standins import figures, parameters, run_ideal, with_parameters
-from test_half_benches import number, spliced
+from standins import figures, number, parameters, spliced, with_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ppaz" / "clock.sp"
@@ -207,8 +206,8 @@ def at_limits(side):
 
 
 # Every case's stand-in is built here, and the runs go three at a time. The
-# stand-ins hold no kit device, and reading the kit's models takes 4 to 6 s of
-# each run, so only the known answers read them, as signoff's runs do.
+# stand-ins hold no kit device, so only the known answers read the kit's
+# models, as signoff's runs do.
 KIT = {"standin", "corner"}
 RUNS = {
     "standin":  (DEFAULT, ""),
@@ -227,21 +226,9 @@ RUNS = {
 }
 
 
-def attempt(name, folder, standin, after):
-    """A run's figures, or the error that ended it and the figures its log holds."""
-    deck = "\n".join(line for line in DECK.read_text().splitlines()[1:] if line.strip().lower() != ".end")
-    simulate = spice.run if name in KIT else run_ideal
-    try:
-        return simulate(standin + LOADS.read_text() + deck + after, folder), None
-    except spice.SpiceError as error:
-        try:
-            return spice.values((folder / "run.log").read_text()), error
-        except (OSError, spice.SpiceError):
-            return {}, error
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
+    attempt = standins.attempts(DECK, KIT, loads=LOADS.read_text())
     yield from standins.pooled(RUNS, attempt, tmp_path_factory.mktemp("clock"), 3)
 
 

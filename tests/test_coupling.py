@@ -3,19 +3,15 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import shlex
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bluprim import spice
-
 import test_ppaz_benches as benches
+from standins import printed, refused, specs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -36,11 +32,6 @@ def configuration():
     return tomllib.loads(text), tomllib.loads(limits)
 
 
-def row(name):
-    own, limits = configuration()
-    return next(spec for spec in own.get("spec", []) + limits.get("spec", []) if spec["name"] == name)
-
-
 def configured(bench):
     """The arguments after the script in a command bench of ppaz.toml."""
     own, _ = configuration()
@@ -55,16 +46,6 @@ HALF_NETS = configured("half_coupling")
 def coupling(tmp_path, text=None, path=CASE, nets=HALF_NETS, vdd="1.8"):
     """The coupling bench's run on a netlist, as the sampling path's tests start it, with the half's nets."""
     return benches.coupling(tmp_path, text, path, vdd, nets)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return spice.values(done.stdout)
-
-
-def failed(done, words):
-    assert done.returncode != 0, done.stdout
-    assert words in done.stderr, done.stderr
 
 
 def swapped(text, pattern=r"C\w+"):
@@ -85,7 +66,7 @@ def test_hold_coupling_row():
     own, _ = configuration()
     names = [spec["name"] for spec in own["spec"]]
     assert names.index("hold_coupling") == names.index("azswitch_coupling") + 1
-    spec = row("hold_coupling")
+    spec = specs("ppaz")["hold_coupling"]
     assert spec["figure"] == "half_coupling.cx_ff"
     assert spec["cell"] == "ppaz_half" and spec["max"] == 0.10 and spec["unit"] == "fF"
     assert next(entry for entry in own["bench"] if entry["name"] == "half_coupling")["cell"] == "ppaz_half"
@@ -98,7 +79,7 @@ def test_hold_coupling_limit_from_the_gain_ceiling():
                                         ("ff_cold", 8.00e-12, 4.59))}
     assert min(room, key=room.get) == "ff_cold"
     assert room["ff_cold"] == pytest.approx(0.107e-15, abs=0.001e-15)
-    assert row("hold_coupling")["max"] == math.floor(room["ff_cold"] * 1e17) / 100
+    assert specs("ppaz")["hold_coupling"]["max"] == math.floor(room["ff_cold"] * 1e17) / 100
 
 
 # ------------------------------------------------------------------------------
@@ -106,7 +87,7 @@ def test_hold_coupling_limit_from_the_gain_ceiling():
 # ------------------------------------------------------------------------------
 
 def test_sums_half_out_and_out_to_hold(tmp_path):
-    found = figures(coupling(tmp_path))
+    found = printed(coupling(tmp_path))
     assert found["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
     assert found["vdd_v"] == 1.8
 
@@ -120,37 +101,37 @@ def test_sums_half_out_and_out_to_hold(tmp_path):
     (["--from", "HALF_OUT", "--to", "OUT"], 3.0 + 1.5),
 ])
 def test_each_net_adds_its_own(tmp_path, nets, expected):
-    assert figures(coupling(tmp_path, nets=nets))["cx_ff"] == pytest.approx(expected, rel=1e-6)
+    assert printed(coupling(tmp_path, nets=nets))["cx_ff"] == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("pattern", [r"Ch0|Ch2", r"Ch\d", r"C\w+"])
 def test_either_node_order_counts_the_same(tmp_path, pattern):
     text = swapped(CASE.read_text(), pattern)
     assert text != CASE.read_text()
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
 
 
 def test_coupling_between_from_nets_is_left_out(tmp_path):
     text = CASE.read_text().replace("3e-15", "3e-12")
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
 
 
 def test_reads_top_level_elements(tmp_path):
     text = "* a flat deck\nR1 OUT OUT__1 3\nC1 OUT__1 HOLD 0.01f\nC2 HOLD__4 HALF_OUT 2e-17\nC3 HALF_OUT OUT 1f\n"
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.03, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.03, rel=1e-6)
 
 
 @pytest.mark.parametrize("excess, holds", [(1.01, False), (0.99, True)])
 def test_judged_at_the_limit(tmp_path, excess, holds):
-    farads = (row("hold_coupling")["max"] * excess - (EXPECTED_FF - 0.04)) * 1e-15
+    farads = (specs("ppaz")["hold_coupling"]["max"] * excess - (EXPECTED_FF - 0.04)) * 1e-15
     text = re.sub(r"(?m)^Ch2 .*$", f"Ch2 OUT__1 HOLD {farads:.6e}", CASE.read_text())
-    found = figures(coupling(tmp_path, text))
-    assert (found["cx_ff"] <= row("hold_coupling")["max"]) is holds
+    found = printed(coupling(tmp_path, text))
+    assert (found["cx_ff"] <= specs("ppaz")["hold_coupling"]["max"]) is holds
 
 
 def test_reads_the_schematic_as_no_wiring(tmp_path):
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make {SCHEMATIC.relative_to(ROOT)}"
-    assert figures(coupling(tmp_path, path=SCHEMATIC))["cx_ff"] == 0
+    assert printed(coupling(tmp_path, path=SCHEMATIC))["cx_ff"] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -163,12 +144,12 @@ def test_reads_the_schematic_as_no_wiring(tmp_path):
     (["--from", "HALF_OUT", "--from", "OUT_A", "--to", "HOLD"], "net OUT_A"),
 ])
 def test_fails_on_a_net_that_no_element_touches(tmp_path, nets, missing):
-    failed(coupling(tmp_path, nets=nets), missing)
+    refused(coupling(tmp_path, nets=nets), missing)
 
 
 def test_fails_when_a_net_was_renamed_in_the_netlist(tmp_path):
     text = re.sub(r"\bOUT(?=__|\s)", "OUTX", CASE.read_text())
-    failed(coupling(tmp_path, text), "net OUT")
+    refused(coupling(tmp_path, text), "net OUT")
 
 
 @pytest.mark.parametrize("nets", [
@@ -185,36 +166,36 @@ def test_fails_on_nets_it_cannot_sum(tmp_path, nets):
 
 
 def test_fails_without_its_netlist(tmp_path):
-    failed(coupling(tmp_path, path=tmp_path / "absent.spice"), "missing")
-    failed(coupling(tmp_path, path=None), "SIGNOFF_NETLIST")
+    refused(coupling(tmp_path, path=tmp_path / "absent.spice"), "missing")
+    refused(coupling(tmp_path, path=None), "SIGNOFF_NETLIST")
 
 
 def test_fails_on_an_unreadable_netlist(tmp_path):
-    failed(coupling(tmp_path, path=tmp_path), "missing")
+    refused(coupling(tmp_path, path=tmp_path), "missing")
     binary = tmp_path / "binary.spice"
     binary.write_bytes(b"\xff\xfe\x00garbled")
-    failed(coupling(tmp_path, path=binary), "can't read")
-    failed(coupling(tmp_path, CASE.read_text().replace(".ends ppaz_half", "")), "no .ends")
+    refused(coupling(tmp_path, path=binary), "can't read")
+    refused(coupling(tmp_path, CASE.read_text().replace(".ends ppaz_half", "")), "no .ends")
 
 
 @pytest.mark.parametrize("vdd", [None, "", "fast", "0"])
 def test_fails_without_the_supply(tmp_path, vdd):
-    failed(coupling(tmp_path, vdd=vdd), "SIGNOFF_VDD")
+    refused(coupling(tmp_path, vdd=vdd), "SIGNOFF_VDD")
 
 
 @pytest.mark.parametrize("line, value", [("Ch1", "0.0125x"), ("Ch3", "5e-18.2"), ("Cx3", "{cx}"), ("Cx6", "")])
 def test_fails_on_a_garbled_value(tmp_path, line, value):
     text, count = re.subn(rf"(?m)^({line}\s+\S+\s+\S+)\s+\S+$", rf"\1 {value}", CASE.read_text())
     assert count == 1
-    failed(coupling(tmp_path, text), "line")
+    refused(coupling(tmp_path, text), "line")
 
 
 @pytest.mark.parametrize("nodes", ["HALF_OUT__2 HOLD", "HOLD__1 OUT__2", "OUT HOLD__2"])
 def test_fails_on_a_kit_capacitor_between_the_nets(tmp_path, nodes):
     text = CASE.read_text().replace("X9 HALF_OUT__2 VSS", f"X9 {nodes}")
-    failed(coupling(tmp_path, text), "kit capacitor")
+    refused(coupling(tmp_path, text), "kit capacitor")
 
 
 def test_kit_capacitor_to_other_nets_is_left_alone(tmp_path):
     text = CASE.read_text().replace("X9 HALF_OUT__2 VSS", "X9 HALF_OUT__2 OUT__1")
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(EXPECTED_FF, rel=1e-6)

@@ -5,12 +5,13 @@
 import cmath
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from bluprim import spice
+
+from standins import number, specs, spliced
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "ppaz"
@@ -33,8 +34,6 @@ LIMITS = {
     "null_pm":   ("half_loop.null_pm_deg", 55.0),
 }
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
 
 
 # ------------------------------------------------------------------------------
@@ -44,15 +43,12 @@ VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", 
 def limit(row):
     """A row's figure and least value, from the configuration when it holds the row."""
     figure, least = LIMITS[row]
-    specs = []
-    for name in ("ppaz.limits.toml", "ppaz.toml"):
-        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    found = [spec for spec in specs if spec["name"] == row]
+    found = specs("ppaz").get(row)
     if not found:
         return figure, least
-    assert found[0]["figure"] == figure, f"row {row} of the configuration judges {found[0]['figure']}, not {figure}"
-    assert "min" in found[0], f"row {row} of the configuration has no min"
-    return figure, found[0]["min"]
+    assert found["figure"] == figure, f"row {row} of the configuration judges {found['figure']}, not {figure}"
+    assert "min" in found, f"row {row} of the configuration has no min"
+    return figure, found["min"]
 
 
 def judged(found, row):
@@ -70,19 +66,6 @@ def bench():
     """The bench deck without its title and .end, as signoff would splice it."""
     lines = (BENCHES / "half_loop.sp").read_text().splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-
-
-def spliced(text, pattern, replacement):
-    """The text with one line changed; a text that no longer has that line fails the test."""
-    changed, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
-    assert count == 1, f"the text should have one line matching {pattern}"
-    return changed
-
-
-def number(word):
-    match = VALUE.fullmatch(word)
-    assert match, f"{word} is not a value"
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1)
 
 
 def values(text):

@@ -2,17 +2,15 @@
 # test_half_dc.py            Splicing and the half's DC benches, known answers
 # ==============================================================================
 
-import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from bluprim import spice, splice
+
+from standins import command, header, met, printed, spliced
 
 ROOT         = Path(__file__).resolve().parent.parent
 BENCHES      = ROOT / "benches" / "ppaz"
@@ -30,28 +28,8 @@ import half_iq  # noqa: E402
 import half_null  # noqa: E402
 
 
-def changed(text, pattern, replacement):
-    """The text with one line changed; a text that no longer has that line fails the test."""
-    result, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
-    assert count == 1, f"the text should have one line matching {pattern}"
-    return result
-
-
-def rows():
-    """{row: spec} of the amplifier's configuration and its limits."""
-    specs = []
-    for name in ("ppaz.limits.toml", "ppaz.toml"):
-        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    return {spec["name"]: spec for spec in specs}
-
-
 def judged(found, row):
-    """Whether a run's figures meet a row as signoff judges it: a missing figure fails."""
-    spec = rows()[row]
-    figure = spec["figure"].split(".", 1)[1].lower()
-    if figure not in found:
-        return False
-    return spec.get("min", -math.inf) <= found[figure] <= spec.get("max", math.inf)
+    return met(found, row, "ppaz")
 
 
 def pair(device):
@@ -117,7 +95,7 @@ def test_splice_moves_gates_and_adds_an_inner_net_as_a_port():
 ], ids=["missing unit", "extra unit"])
 def test_splice_fails_a_width_other_than_the_schematic(tmp_path, edit, total):
     netlist = tmp_path / "extracted.spice"
-    netlist.write_text(changed(EXTRACTED.read_text(), *edit))
+    netlist.write_text(spliced(EXTRACTED.read_text(), *edit))
     expected = splice.total_width(HIERARCHY, "splice_amp", pair, "the pair")
     with pytest.raises(splice.NetlistError, match=f"adds up to {total} .* where 4 um were expected"):
         splice.select(splice.cell(netlist, "splice_amp"), pair, "the pair", expected)
@@ -137,14 +115,14 @@ def test_splice_fails_a_garbled_line_with_its_number(tmp_path, line):
     netlist = tmp_path / "extracted.spice"
     text = EXTRACTED.read_text()
     number = text.splitlines().index(next(row for row in text.splitlines() if row.startswith("X2 "))) + 1
-    netlist.write_text(changed(text, "^X2 .*$", line))
+    netlist.write_text(spliced(text, "^X2 .*$", line))
     with pytest.raises(splice.NetlistError, match=f"line {number}\\b"):
         splice.cell(netlist, "splice_amp").devices
 
 
 def test_splice_reads_the_element_form_of_a_mos(tmp_path):
     netlist = tmp_path / "extracted.spice"
-    netlist.write_text(changed(EXTRACTED.read_text(), "^X2 .*$", "M2 TAIL IN OUT TAIL sky130_fd_pr__pfet_01v8 w=1 l=0.5"))
+    netlist.write_text(spliced(EXTRACTED.read_text(), "^X2 .*$", "M2 TAIL IN OUT TAIL sky130_fd_pr__pfet_01v8 w=1 l=0.5"))
     flat = splice.cell(netlist, "splice_amp")
     assert [device.path for device in splice.select(flat, pair, "the pair", 4000)] == ["X0", "X1", "M2", "X3"]
 
@@ -164,7 +142,7 @@ def test_splice_fails_without_its_netlist_or_cell(tmp_path):
 
 def test_splice_refuses_a_source_that_names_nets_inside_a_subcircuit(tmp_path):
     netlist = tmp_path / "hierarchy.spice"
-    netlist.write_text(changed(HIERARCHY.read_text(), "^Rmid .*$", "Bmid MID D V = v(G) - 0.5"))
+    netlist.write_text(spliced(HIERARCHY.read_text(), "^Rmid .*$", "Bmid MID D V = v(G) - 0.5"))
     with pytest.raises(splice.NetlistError, match="names nets or sources"):
         splice.cell(netlist, "splice_amp")
 
@@ -181,30 +159,17 @@ def test_splice_refuses_a_new_net_that_exists():
 
 def run(script, tmp_path, netlist, *options, vdd="1.8", schematic=None):
     """A bench's run on a netlist at tt, as signoff would start it."""
-    header = tmp_path / "header.spice"
-    header.write_text(f"{spice.library('tt')}\n.temp 27\n")
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_VCM="0.3", SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder))
-    if netlist is not None:
-        environment["SIGNOFF_NETLIST"] = str(netlist)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    command = [sys.executable, str(script), "--schematic", str(schematic or netlist), *options]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return spice.values(done.stdout)
+    return command(script, "--schematic", schematic or netlist, *options, VCM="0.3", HEADER=header(tmp_path),
+                   DIR=folder, NETLIST=netlist, VDD=vdd)
 
 
 def variant(tmp_path, source, *edits):
     """A copy of a stand-in with lines changed."""
     text = source.read_text()
     for pattern, replacement in edits:
-        text = changed(text, pattern, replacement)
+        text = spliced(text, pattern, replacement)
     path = tmp_path / source.name
     path.write_text(text)
     return path
@@ -223,7 +188,7 @@ def iq_holds(found):
 
 
 def test_iq_reads_known_currents(tmp_path):
-    found = figures(iq(tmp_path, vdd="1.62"))
+    found = printed(iq(tmp_path, vdd="1.62"))
     assert found["vdd"] == 1.62
     assert found["iq_ua"] == pytest.approx(15, rel=0.005)
     assert found["float_n_ua"] == pytest.approx(3, rel=0.005)
@@ -237,7 +202,7 @@ def test_iq_reads_known_currents(tmp_path):
 def test_iq_share_takes_the_lesser_in_either_order(tmp_path, float_n, float_p):
     netlist = variant(tmp_path, IQ_STANDIN, (r"^Ifn\s.*$", f"Ifn REP_N VSS {float_n}"),
                       (r"^Ifp\s.*$", f"Ifp REP_P VSS {float_p}"))
-    assert figures(iq(tmp_path, netlist))["share_pct"] == pytest.approx(20, rel=0.005)
+    assert printed(iq(tmp_path, netlist))["share_pct"] == pytest.approx(20, rel=0.005)
 
 
 @pytest.mark.parametrize("amperes, error, holds", [
@@ -248,7 +213,7 @@ def test_iq_share_takes_the_lesser_in_either_order(tmp_path, float_n, float_p):
 ])
 def test_iq_judged_at_its_limits(tmp_path, amperes, error, holds):
     netlist = variant(tmp_path, IQ_STANDIN, (r"^Iout\s.*$", f"Iout VDD HALF_OUT {amperes}"))
-    found = figures(iq(tmp_path, netlist))
+    found = printed(iq(tmp_path, netlist))
     assert found["iq_error_pct"] == pytest.approx(error, abs=0.1)
     assert iq_holds(found) is holds
 
@@ -260,7 +225,7 @@ def test_iq_judged_at_its_limits(tmp_path, amperes, error, holds):
 def test_iq_share_judged_at_its_limit(tmp_path, float_n, float_p, holds):
     netlist = variant(tmp_path, IQ_STANDIN, (r"^Ifn\s.*$", f"Ifn REP_N VSS {float_n}"),
                       (r"^Ifp\s.*$", f"Ifp REP_P VSS {float_p}"))
-    assert iq_holds(figures(iq(tmp_path, netlist))) is holds
+    assert iq_holds(printed(iq(tmp_path, netlist))) is holds
 
 
 def device_currents(netlist, folder):
@@ -296,7 +261,7 @@ print {' '.join(groups)}
 
 def test_iq_ammeters_agree_with_device_currents(tmp_path):
     netlist = variant(tmp_path, IQ_STANDIN, (r"^Iout\s.*$", "Iout VDD HALF_OUT 13u"))
-    spliced = figures(iq(tmp_path, netlist))
+    spliced = printed(iq(tmp_path, netlist))
     direct = device_currents(netlist, tmp_path / "direct")
     for name in ("iq_ua", "float_n_ua", "float_p_ua"):
         assert spliced[name] == pytest.approx(direct[name], rel=1e-4), name
@@ -305,7 +270,7 @@ def test_iq_ammeters_agree_with_device_currents(tmp_path):
 
 def test_iq_ammeters_agree_with_device_currents_on_the_schematic(tmp_path):
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make {SCHEMATIC.relative_to(ROOT)}"
-    spliced = figures(iq(tmp_path, SCHEMATIC))
+    spliced = printed(iq(tmp_path, SCHEMATIC))
     direct = device_currents(SCHEMATIC, tmp_path / "direct")
     for name in ("iq_ua", "float_n_ua", "float_p_ua"):
         assert spliced[name] == pytest.approx(direct[name], rel=1e-4), name
@@ -326,7 +291,7 @@ def reads(found, edge_mv):
 
 
 def test_null_reads_a_known_range(tmp_path):
-    found = figures(null(tmp_path, vdd="1.62"))
+    found = printed(null(tmp_path, vdd="1.62"))
     assert found["vdd"] == 1.62
     assert reads(found["null_up_mv"], 42.2)
     assert reads(found["null_down_mv"], 58.2)
@@ -345,7 +310,7 @@ def test_null_range_takes_the_lesser_side_in_either_order(tmp_path):
     baux = ("Baux AUX VSS V = v(HOLD, VREF) > 0 ? 1 + 0.0422 * tanh(v(HOLD, VREF) / 0.0422) "
             ": 1 + 0.0582 * tanh(v(HOLD, VREF) / 0.0582)")
     netlist = variant(tmp_path, NULL_STANDIN, (r"^Baux\s.*$", baux), (r"^Bout\s.*$", bout))
-    found = figures(null(tmp_path, netlist))
+    found = printed(null(tmp_path, netlist))
     assert reads(found["null_up_mv"], 58.2)
     assert reads(found["null_down_mv"], 42.2)
     assert found["null_range_mv"] == found["null_down_mv"]
@@ -359,13 +324,13 @@ def test_null_range_takes_the_lesser_side_in_either_order(tmp_path):
 def test_null_judged_at_its_limit(tmp_path, limit, edge, holds):
     netlist = variant(tmp_path, NULL_STANDIN,
                       (r"^Baux\s.*$", f"Baux AUX VSS V = 1 + {limit} * tanh(v(HOLD, VREF) / {limit})"))
-    found = figures(null(tmp_path, netlist))
+    found = printed(null(tmp_path, netlist))
     assert reads(found["null_range_mv"], edge)
     assert judged(found, "null_range") is holds
 
 
 def test_null_without_its_figure_fails(tmp_path):
-    found = figures(null(tmp_path))
+    found = printed(null(tmp_path))
     del found["null_range_mv"]
     assert not judged(found, "null_range")
 

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "ppaz"))
 
 import phase_step  # noqa: E402
+from standins import spliced  # noqa: E402
 
 CASES     = ROOT / "tests" / "cases"
 HALF      = CASES / "phase_step_half.spice"
@@ -44,13 +44,6 @@ def hand(arrangement):
     # The switches close at the middle of PHI_AMP's edge.
     elapsed = phase_step.WINDOW_S + phase_step.EDGE_S / 2
     return step, step * math.exp(-elapsed / (RBACK * (half + out)))
-
-
-def spliced(text, pattern, replacement):
-    """The text with one line changed; a text that no longer has that line fails the test."""
-    changed, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
-    assert count == 1, f"the text should have one line matching {pattern}"
-    return changed
 
 
 @pytest.fixture(scope="module")

@@ -2,17 +2,14 @@
 # test_ppaz_benches.py       Sampling path benches against known answers
 # ==============================================================================
 
-import math
-import os
 import re
-import subprocess
-import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from bluprim import spice
+
+from standins import command, met, printed, specs, spliced
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "ppaz"
@@ -37,28 +34,8 @@ def bench(name):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def spliced(text, pattern, replacement):
-    """The text with one line changed; a text that no longer has that line fails the test."""
-    changed, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
-    assert count == 1, f"the text should have one line matching {pattern}"
-    return changed
-
-
-def rows():
-    """{row: spec} of the amplifier's configuration and its limits."""
-    specs = []
-    for name in ("ppaz.limits.toml", "ppaz.toml"):
-        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    return {spec["name"]: spec for spec in specs}
-
-
 def judged(found, row):
-    """Whether a run's figures meet a row as signoff judges it: a missing figure fails."""
-    spec = rows()[row]
-    figure = spec["figure"].split(".", 1)[1].lower()
-    if figure not in found:
-        return False
-    return spec.get("min", -math.inf) <= found[figure] <= spec.get("max", math.inf)
+    return met(found, row, "ppaz")
 
 
 # ------------------------------------------------------------------------------
@@ -132,18 +109,7 @@ def coupling(tmp_path, text=None, path=None, vdd="1.8", nets=AZSWITCH_NETS):
     if text is not None:
         path = tmp_path / "netlist.spice"
         path.write_text(text)
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if path is not None:
-        environment["SIGNOFF_NETLIST"] = str(path)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(COUPLING), *nets], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return spice.values(done.stdout)
+    return command(COUPLING, *nets, timeout=60, NETLIST=path, VDD=vdd)
 
 
 def split():
@@ -151,35 +117,35 @@ def split():
 
 
 def test_coupling_sums_split_pieces_in_either_order(tmp_path):
-    found = figures(coupling(tmp_path, path=CASES / "azswitch_coupling.spice"))
+    found = printed(coupling(tmp_path, path=CASES / "azswitch_coupling.spice"))
     assert found["cx_ff"] == pytest.approx(0.875, rel=1e-6)
 
 
 def test_coupling_leaves_out_other_nets(tmp_path):
     text = spliced(split(), r"^\.ends.*$", "Cthird IN__2 PHI_E 100f\nCfourth VDD HOLD 100f\n.ends ppaz_azswitch")
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.875, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.875, rel=1e-6)
 
 
 def test_coupling_sums_subcircuits_of_the_cell(tmp_path):
-    found = figures(coupling(tmp_path, path=CASES / "azswitch_coupling_nested.spice"))
+    found = printed(coupling(tmp_path, path=CASES / "azswitch_coupling_nested.spice"))
     assert found["cx_ff"] == pytest.approx(0.4, rel=1e-6)
 
 
 @pytest.mark.parametrize("value", ["1.25e-16", "0.125f", "0.125fF", "125e-18", "0.000125p"])
 def test_coupling_reads_each_way_of_writing_a_value(tmp_path, value):
     text = spliced(split(), r"^Cw2\s.*$", f"Cw2 IN HOLD {value}")
-    assert figures(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.875, rel=1e-6)
+    assert printed(coupling(tmp_path, text))["cx_ff"] == pytest.approx(0.875, rel=1e-6)
 
 
 @pytest.mark.parametrize("excess, holds", [(1.01, False), (0.99, True)])
 def test_coupling_judged_at_its_limit(tmp_path, excess, holds):
-    farads = (rows()["azswitch_coupling"]["max"] * excess - 0.75) * 1e-15
+    farads = (specs("ppaz")["azswitch_coupling"]["max"] * excess - 0.75) * 1e-15
     text = spliced(split(), r"^Cw2\s.*$", f"Cw2 IN HOLD {farads:.6e}")
-    assert judged(figures(coupling(tmp_path, text)), "azswitch_coupling") is holds
+    assert judged(printed(coupling(tmp_path, text)), "azswitch_coupling") is holds
 
 
 def test_coupling_prints_the_supply_it_ran_at(tmp_path):
-    assert figures(coupling(tmp_path, path=CASES / "azswitch_coupling.spice", vdd="1.62"))["vdd_v"] == 1.62
+    assert printed(coupling(tmp_path, path=CASES / "azswitch_coupling.spice", vdd="1.62"))["vdd_v"] == 1.62
 
 
 @pytest.mark.parametrize("net", ["IN", "HOLD"])
@@ -236,10 +202,10 @@ def test_coupling_fails_without_the_supply(tmp_path, vdd):
 # `make gallery`, as build/extracted/bp_switch.spice. The third review read
 # 1.08 fF from IN to HOLD in it.
 def test_coupling_reads_the_extracted_bp_switch(tmp_path):
-    found = figures(coupling(tmp_path, path=FIXTURES / "bp_switch_extracted.spice"))
+    found = printed(coupling(tmp_path, path=FIXTURES / "bp_switch_extracted.spice"))
     assert found["cx_ff"] == pytest.approx(1.08, rel=0.005)
 
 
 def test_coupling_reads_the_schematic_as_no_wiring(tmp_path):
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make {SCHEMATIC.relative_to(ROOT)}"
-    assert figures(coupling(tmp_path, path=SCHEMATIC))["cx_ff"] == 0
+    assert printed(coupling(tmp_path, path=SCHEMATIC))["cx_ff"] == 0

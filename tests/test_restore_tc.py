@@ -12,6 +12,8 @@ import pytest
 
 from bluprim import spice
 
+from standins import printed, refused
+
 ROOT      = Path(__file__).resolve().parent.parent
 CASE      = ROOT / "tests" / "cases" / "restore_tc.spice"
 RESTORE   = ROOT / "benches" / "bias" / "restore_tc.py"
@@ -39,14 +41,8 @@ def restore(tmp_path, text=None, path=CASE, temp="125"):
                           capture_output=True, text=True)
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return spice.values(done.stdout)
-
-
 def failed(tmp_path, done, words):
-    assert done.returncode != 0, done.stdout
-    assert words in done.stderr, done.stderr
+    refused(done, words)
     assert not (tmp_path / "out.spice").exists()
 
 
@@ -78,12 +74,12 @@ def bodies(text):
 
 @pytest.mark.parametrize("temp, expected", [("125", SCALE_HOT), ("-40", SCALE_COLD)])
 def test_scale_matches_the_hand_calculation(tmp_path, temp, expected):
-    assert figures(restore(tmp_path, temp=temp))["scale"] == pytest.approx(expected, abs=1e-9)
+    assert printed(restore(tmp_path, temp=temp))["scale"] == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("temp", ["-55", "150", "25"])
 def test_limits_themselves_pass(tmp_path, temp):
-    found = figures(restore(tmp_path, temp=temp))
+    found = printed(restore(tmp_path, temp=temp))
     assert found["bodies"] == 2
     if temp == "25":
         assert found["scale"] == 1
@@ -95,7 +91,7 @@ def test_limits_themselves_pass(tmp_path, temp):
 
 @pytest.mark.parametrize("temp, column", [("125", 1), ("-40", 2)])
 def test_case_bodies_scaled_by_hand(tmp_path, temp, column):
-    assert figures(restore(tmp_path, temp=temp))["bodies"] == 2
+    assert printed(restore(tmp_path, temp=temp))["bodies"] == 2
     found = lengths((tmp_path / "out.spice").read_text())
     for name, row in CASE_LENGTHS.items():
         assert found[name] == pytest.approx(row[column], rel=1e-7), name
@@ -104,7 +100,7 @@ def test_case_bodies_scaled_by_hand(tmp_path, temp, column):
 
 
 def test_rest_of_the_case_unchanged(tmp_path):
-    figures(restore(tmp_path))
+    printed(restore(tmp_path))
     written = (tmp_path / "out.spice").read_text().splitlines()
     drawn = CASE.read_text().splitlines()
     assert len(written) == len(drawn)
@@ -119,7 +115,7 @@ def test_rest_of_the_case_unchanged(tmp_path):
 def test_bias_reference_netlist(tmp_path):
     path = SCHEMATIC
     assert path.is_file(), f"{path} is missing: make build/spice/bias_ref.spice"
-    assert figures(restore(tmp_path, path=path))["bodies"] == BIAS_BODIES
+    assert printed(restore(tmp_path, path=path))["bodies"] == BIAS_BODIES
     drawn = bodies(path.read_text())
     written = bodies((tmp_path / "out.spice").read_text())
     assert len(drawn) == len(written) == BIAS_BODIES
@@ -227,7 +223,7 @@ def resistance(folder, netlist, temp):
 
 def test_scaled_body_reads_the_kit_coefficient(tmp_path):
     (tmp_path / "drawn.spice").write_text(BODY)
-    assert figures(restore(tmp_path, path=tmp_path / "drawn.spice"))["bodies"] == 1
+    assert printed(restore(tmp_path, path=tmp_path / "drawn.spice"))["bodies"] == 1
     assert lengths((tmp_path / "out.spice").read_text())["XBODY"] == pytest.approx(3.9, rel=1e-9)
     warm = resistance(tmp_path / "warm", BODY, 27)
     hot = resistance(tmp_path / "hot", (tmp_path / "out.spice").read_text(), 125)

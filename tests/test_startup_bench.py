@@ -7,11 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from bluprim import spice
-
 import standins
-from standins import figures, parameters, run_ideal, with_parameters
-from test_half_benches import spliced
+from standins import figures, parameters, spliced, with_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias" / "startup.sp"
@@ -150,9 +147,9 @@ def collapsing(side):
     return with_parameters(DEFAULT, {f"{side}_collapse": 55e-6, f"{side}_restart": 60e-6})
 
 
-# Every case's stand-in is built here, and the runs go two at a time. The kit's
-# models take 4 to 6 s to read, so only the known answer on kit devices reads
-# them. Every other run takes the ideal devices in the place of the kit's.
+# Every case's stand-in is built here, and the runs go two at a time. Only the
+# known answer on kit devices reads the kit's models. Every other run takes
+# the ideal devices in the place of the kit's.
 KIT = {"kit"}
 LIMITS = {(row, side): (limit(row)[0], limit(row)[2] + step) for row in ROWS for side, step in (("inside", -1), ("past", 1))}
 RUNS = {
@@ -173,24 +170,9 @@ RUNS = {
 }
 
 
-def attempt(name, folder, standin, after):
-    """A run's figures, or the error that ended it and the figures its log holds."""
-    deck = "\n".join(line for line in DECK.read_text().splitlines()[1:] if line.strip().lower() != ".end")
-    if name in KIT:
-        simulate, devices = spice.run, ""
-    else:
-        simulate, devices = run_ideal, DEVICES.read_text()
-    try:
-        return simulate(standin + devices + deck + after, folder), None
-    except spice.SpiceError as error:
-        try:
-            return spice.values((folder / "run.log").read_text()), error
-        except (OSError, spice.SpiceError):
-            return {}, error
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
+    attempt = standins.attempts(DECK, KIT, ideal_devices=DEVICES.read_text())
     yield from standins.pooled(RUNS, attempt, tmp_path_factory.mktemp("startup"), 2)
 
 

@@ -8,16 +8,13 @@
 # start-up branch.
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "ppaz"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bluprim import spice, splice  # noqa: E402
-from half_iq import BenchError, instance, number, path, simulate  # noqa: E402
+from bench import ROOT, corner, instance, preamble, readings, report, simulate  # noqa: E402
+from bluprim import splice  # noqa: E402
 
 CELL      = "bias_ref"
 SCHEMATIC = ROOT / "build" / "spice" / "bias_ref.spice"
@@ -43,15 +40,6 @@ def spliced(netlist, schematic):
 
 
 # ------------------------------------------------------------------------------
-# Corner
-# ------------------------------------------------------------------------------
-
-def corner():
-    """(vdd, header, netlist, folder) of the run."""
-    return number("SIGNOFF_VDD"), path("SIGNOFF_HEADER"), path("SIGNOFF_NETLIST"), path("SIGNOFF_DIR")
-
-
-# ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
 
@@ -60,11 +48,7 @@ NODES = {"VDD": "vdd", "VSS": "0", "VPT": "vpt", "VPC": "vpc", "VNC": "vnc", "VN
 
 
 def deck(flat, vdd, header):
-    return f"""* bias_op
-.include "{header}"
-.param vdd={vdd}
-.include "bias_op_cell.spice"
-
+    return f"""{preamble("bias_op", header, "bias_op_cell.spice", vdd=vdd)}
 Vdd         vdd       0         {{vdd}}
 Vhalf       half      0         {{vdd / 2}}
 {instance("Xref", flat, NODES)}
@@ -109,29 +93,18 @@ def figures(readings):
 
 
 def measure(schematic):
-    vdd, header, netlist, folder = corner()
-    flat = spliced(netlist, schematic)
-    (folder / "bias_op_cell.spice").write_text(flat.write())
-    log = simulate(deck(flat, vdd, header), folder, "bias_op")
-    readings = spice.values(log)
-    if missing := [name for name in READINGS if name not in readings]:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return vdd, figures(readings)
+    run = corner()
+    flat = spliced(run.netlist, schematic)
+    (run.folder / "bias_op_cell.spice").write_text(flat.write())
+    log = simulate(deck(flat, run.vdd, run.header), run.folder, "bias_op")
+    return run.vdd, figures(readings(log, READINGS))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating point of bias_ref and its start-up branch")
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="netlist that sets the expected widths")
     options = parser.parse_args(argv)
-    try:
-        vdd, found = measure(options.schematic)
-    except (BenchError, splice.NetlistError, spice.SpiceError) as error:
-        print(f"bias_op.py: {error}", file=sys.stderr)
-        return 1
-    print(f"vdd = {vdd:g}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("bias_op.py", lambda: measure(options.schematic))
 
 
 if __name__ == "__main__":

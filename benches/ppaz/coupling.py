@@ -6,15 +6,13 @@
 # --from nets, or between two pieces of one net, is left out.
 
 import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bench import number, path, report  # noqa: E402
 from bluprim import splice  # noqa: E402
 from bluprim.splice import NetlistError  # noqa: E402
 
@@ -133,16 +131,9 @@ def coupling(path, sources, target):
     return total
 
 
-def supply():
-    """The corner's supply in volts, from SIGNOFF_VDD."""
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        volts = float(text)
-    except ValueError:
-        volts = math.nan
-    if not math.isfinite(volts) or volts <= 0:
-        raise NetlistError(f"SIGNOFF_VDD is {text!r}, not a supply in volts")
-    return volts
+def measure(sources, target):
+    vdd, netlist = number("SIGNOFF_VDD"), path("SIGNOFF_NETLIST")
+    return vdd, {"cx_ff": coupling(netlist, sources, target) * 1e15}
 
 
 def main(argv=None):
@@ -152,18 +143,7 @@ def main(argv=None):
                         help="a net whose capacitance to the --to net counts; give it once for each net")
     parser.add_argument("--to", dest="target", required=True, metavar="NET", help="the net coupled to")
     options = parser.parse_args(argv)
-    try:
-        vdd = supply()
-        path = os.environ.get("SIGNOFF_NETLIST")
-        if not path:
-            raise NetlistError("SIGNOFF_NETLIST is not set")
-        total = coupling(path, options.sources, options.target)
-    except NetlistError as error:
-        print(f"coupling.py: {error}", file=sys.stderr)
-        return 1
-    print(f"vdd_v = {vdd:g}")
-    print(f"cx_ff = {total * 1e15:.6g}")
-    return 0
+    return report("coupling.py", lambda: measure(options.sources, options.target), supply="vdd_v")
 
 
 if __name__ == "__main__":

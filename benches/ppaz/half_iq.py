@@ -8,36 +8,18 @@
 # output nfet, each through one 0 V source for all of its units.
 
 import argparse
-import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bluprim import spice, splice  # noqa: E402
+from bench import ROOT, BenchError, corner, instance, number, preamble, readings, report, simulate  # noqa: E402
+from bluprim import splice  # noqa: E402
 
 CELL      = "ppaz_half"
 SCHEMATIC = ROOT / "build" / "spice" / "ppaz_half.spice"
 BIAS_DECK = ROOT / "benches" / "ppaz" / "half_loop.sp"
 BIAS_CELL = "bias_standin"
-
-# At a point that Newton's method misses, ngspice tries gmin stepping, source
-# stepping and a transient operating point in turn, warning of each aid that
-# fails. The stepping aids end on a full Newton solution, so their warnings
-# alone void no run. The transient aid stops where its ramp ends, which on the
-# half's stand-ins left the output up to 0.8 mV from the DC solution, so a run
-# that needed it is void.
-AID_FAILED = re.compile(r"(?im)^\s*warning: ((dynamic|true) gmin stepping failed|source stepping failed"
-                        r"|singular matrix:.*)$")
-TRANSIENT_AID = re.compile(r"(?im)^\s*note: transient op started")
-
-
-class BenchError(RuntimeError):
-    """A run whose figures must not be printed."""
 
 
 # ------------------------------------------------------------------------------
@@ -67,37 +49,8 @@ def selected(flat, schematic, wanted, what):
 
 
 # ------------------------------------------------------------------------------
-# Corner
+# Bias stand-in
 # ------------------------------------------------------------------------------
-
-def number(name):
-    """A corner value in volts from its SIGNOFF_ variable."""
-    text = os.environ.get(name, "")
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} is {text!r}, not a level in volts")
-    return value
-
-
-def path(name):
-    """A file or folder that signoff names in a SIGNOFF_ variable."""
-    text = os.environ.get(name)
-    if not text:
-        raise BenchError(f"{name} is not set")
-    found = Path(text)
-    if not found.exists():
-        raise BenchError(f"{name} names {found}, which is missing")
-    return found.resolve()
-
-
-def corner():
-    """(vdd, vcm, header, netlist, folder) of the run."""
-    return number("SIGNOFF_VDD"), number("SIGNOFF_VCM"), path("SIGNOFF_HEADER"), path("SIGNOFF_NETLIST"), \
-        path("SIGNOFF_DIR")
-
 
 def bias(deck):
     """The bias stand-in's .subckt block as the loop deck holds it."""
@@ -117,42 +70,17 @@ def bias(deck):
 
 
 # ------------------------------------------------------------------------------
-# Simulation
+# Configuration
 # ------------------------------------------------------------------------------
 
-def simulate(deck, folder, name):
-    """Run a deck with ngspice in the run folder; returns its log."""
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # signoff points SPICE_USERINIT_DIR at its own start-up file. A run by
-    # hand gets the project's, with one thread.
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text("\n".join(spice.INIT) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or (fault := spice.FAULT.search(AID_FAILED.sub("", log))):
-        reason = f"exit code {done.returncode}" if done.returncode else fault[0].strip()
-        raise BenchError(f"ngspice failed on {folder / name}.sp: {reason}")
-    if TRANSIENT_AID.search(log):
-        raise BenchError(f"ngspice reached a point of {folder / name}.sp only by a transient run, "
-                         "which need not end on the DC solution")
-    return log
-
-
-def instance(name, flat, nodes):
-    """An instance line of a cell, each port given its node by name."""
-    try:
-        return f"{name} {' '.join(nodes[port.upper()] for port in flat.ports)} {flat.name}"
-    except KeyError as missing:
-        raise BenchError(f"the bench has no node for the port {missing.args[0]} of {flat.name}") from None
+def head(title, vdd, vcm, header, bias_text):
+    """A half deck's first lines: the preamble, the bias stand-in, and the supply and common-mode sources."""
+    return f"""{preamble(title, header, f"{title}_cell.spice", vdd=vdd, vcm=vcm)}
+{bias_text}
+Vdd       vdd       0         {{vdd}}
+Vcm       cm        0         {{vcm}}
+Xbias     vdd 0 vpt vpc vnc vnt vref {BIAS_CELL}
+"""
 
 
 # The amplifying configuration, OUT fed back to INN and the hold node at VREF.
@@ -180,16 +108,7 @@ def spliced(netlist, schematic):
 def deck(flat, vdd, vcm, header, bias_text):
     nodes = dict(AMPLIFYING, GATE_N="gate_n", SPLICE_OUTPUT="output", SPLICE_FLOAT_N="float_n",
                  SPLICE_FLOAT_P="float_p")
-    return f"""* half_iq
-.include "{header}"
-.param vdd={vdd} vcm={vcm}
-.include "half_iq_cell.spice"
-
-{bias_text}
-Vdd       vdd       0         {{vdd}}
-Vcm       cm        0         {{vcm}}
-Xbias     vdd 0 vpt vpc vnc vnt vref {BIAS_CELL}
-{instance("Xhalf", flat, nodes)}
+    return f"""{head("half_iq", vdd, vcm, header, bias_text)}{instance("Xhalf", flat, nodes)}
 
 * Ammeters, positive from the spliced terminals into GATE_N and VSS
 Voutput   output    0         0
@@ -220,14 +139,13 @@ def figures(currents, design_ua):
 
 
 def measure(design_ua, schematic, bias_deck):
-    vdd, vcm, header, netlist, folder = corner()
-    flat = spliced(netlist, schematic)
-    (folder / "half_iq_cell.spice").write_text(flat.write())
-    log = simulate(deck(flat, vdd, vcm, header, bias(bias_deck)), folder, "half_iq")
-    currents = spice.values(log)
-    if missing := [name for name in ("output_a", "float_n_a", "float_p_a") if name not in currents]:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return vdd, figures(currents, design_ua)
+    if not design_ua > 0:
+        raise BenchError(f"the design quiescent current {design_ua} uA is not positive")
+    run, vcm = corner(), number("SIGNOFF_VCM")
+    flat = spliced(run.netlist, schematic)
+    (run.folder / "half_iq_cell.spice").write_text(flat.write())
+    log = simulate(deck(flat, run.vdd, vcm, run.header, bias(bias_deck)), run.folder, "half_iq")
+    return run.vdd, figures(readings(log, ("output_a", "float_n_a", "float_p_a")), design_ua)
 
 
 def main(argv=None):
@@ -236,17 +154,7 @@ def main(argv=None):
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="netlist that sets the expected widths")
     parser.add_argument("--bias", default=str(BIAS_DECK), help=f"deck that holds {BIAS_CELL}")
     options = parser.parse_args(argv)
-    try:
-        if not options.quiescent_ua > 0:
-            raise BenchError(f"the design quiescent current {options.quiescent_ua} uA is not positive")
-        vdd, found = measure(options.quiescent_ua, options.schematic, options.bias)
-    except (BenchError, splice.NetlistError, spice.SpiceError) as error:
-        print(f"half_iq.py: {error}", file=sys.stderr)
-        return 1
-    print(f"vdd = {vdd:g}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("half_iq.py", lambda: measure(options.quiescent_ua, options.schematic, options.bias))
 
 
 if __name__ == "__main__":

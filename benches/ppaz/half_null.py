@@ -11,9 +11,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from half_iq import (AMPLIFYING, BIAS_CELL, BIAS_DECK, CELL, SCHEMATIC, BenchError, bias, corner, instance,
-                     main_inverting, selected, simulate, spice, splice)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import BenchError, corner, instance, number, report, simulate  # noqa: E402
+from bluprim import splice  # noqa: E402
+from half_iq import AMPLIFYING, BIAS_CELL, BIAS_DECK, CELL, SCHEMATIC, bias, head, main_inverting, selected  # noqa: E402
 
 LIMIT_V  = 100e-6                # residual that counts as nulled
 SPAN_V   = 0.08                  # sweep from -SPAN_V to +SPAN_V
@@ -43,16 +47,7 @@ def deck(flat, vdd, vcm, header, bias_text):
     nulling = dict(NULLING, SPLICE_GATE="gate_null")
     amplifying = dict(AMPLIFYING, INN="out_amp", OUT="out_amp", HALF_OUT="half_out_amp", HOLD="hold_amp",
                       SPLICE_GATE="gate_amp")
-    return f"""* half_null
-.include "{header}"
-.param vdd={vdd} vcm={vcm}
-.include "half_null_cell.spice"
-
-{bias_text}
-Vdd       vdd       0         {{vdd}}
-Vcm       cm        0         {{vcm}}
-Xbias     vdd 0 vpt vpc vnc vnt vref {BIAS_CELL}
-
+    return f"""{head("half_null", vdd, vcm, header, bias_text)}
 * Nulling copy
 {instance("Xnull", flat, nulling)}
 Voff      gate_null cm        0
@@ -132,17 +127,17 @@ def figures(rows):
 
 
 def measure(schematic, bias_deck):
-    vdd, vcm, header, netlist, folder = corner()
-    flat = spliced(netlist, schematic)
-    (folder / "half_null_cell.spice").write_text(flat.write())
-    sweeps = [folder / "half_null_down.txt", folder / "half_null_up.txt"]
+    run, vcm = corner(), number("SIGNOFF_VCM")
+    flat = spliced(run.netlist, schematic)
+    (run.folder / "half_null_cell.spice").write_text(flat.write())
+    sweeps = [run.folder / "half_null_down.txt", run.folder / "half_null_up.txt"]
     for sweep in sweeps:
         sweep.unlink(missing_ok=True)
-    simulate(deck(flat, vdd, vcm, header, bias(bias_deck)), folder, "half_null")
+    simulate(deck(flat, run.vdd, vcm, run.header, bias(bias_deck)), run.folder, "half_null")
     if missing := [str(sweep) for sweep in sweeps if not sweep.is_file()]:
         raise BenchError(f"the run wrote no {' or '.join(missing)}")
     down, up = (table(sweep.read_text()) for sweep in sweeps)
-    return vdd, figures(down[:0:-1] + up)
+    return run.vdd, figures(down[:0:-1] + up)
 
 
 def main(argv=None):
@@ -150,15 +145,7 @@ def main(argv=None):
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="netlist that sets the expected widths")
     parser.add_argument("--bias", default=str(BIAS_DECK), help=f"deck that holds {BIAS_CELL}")
     options = parser.parse_args(argv)
-    try:
-        vdd, found = measure(options.schematic, options.bias)
-    except (BenchError, splice.NetlistError, spice.SpiceError) as error:
-        print(f"half_null.py: {error}", file=sys.stderr)
-        return 1
-    print(f"vdd = {vdd:g}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("half_null.py", lambda: measure(options.schematic, options.bias))
 
 
 if __name__ == "__main__":

@@ -37,8 +37,13 @@ table below.
 | `bluprim symbols [FOLDER]` | writes the xschem symbols of xschem/bluprim from their table |
 
 A block is entered in xschem under blocks/, netlisted by xschem, expanded by
-`bluprim expand`, and drawn by its floorplan script from that netlist. Five
-modules also serve as commands, as listed in the table below.
+`bluprim expand`, and drawn by its floorplan script from that netlist. The
+expansion names each primitive's cell after its enclosing subcircuit and its
+instance. Every primitive refuses a cell name that SPICE, Magic and GDS would
+not all read as one word before it draws anything. Such a name is a letter or
+underscore followed by letters, digits and underscores, of 32 characters at
+most, the longest structure name of the GDSII stream format. Five modules
+also serve as commands, as listed in the table below.
 
 | Command | Action |
 |---------|--------|
@@ -102,7 +107,7 @@ The source folders are listed in the table below.
 | blocks/ppaz/ | schematics and floorplan scripts of the amplifier's cells |
 | blocks/bias/ | schematic and floorplan script of the reference |
 | xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
-| benches/ | ngspice decks, one folder for each configuration |
+| benches/ | ngspice decks and command benches, one folder for each configuration, and bench.py with the steps that the command benches share |
 | signoff/ | configurations, locked limits and the open items |
 | tests/ | pytest tests, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design documents, among them the design review and the block datasheets |
