@@ -23,7 +23,7 @@ class SpiceError(RuntimeError):
 def library(corner="tt"):
     """The lines of the kit's model library section for a corner, each included file under its full path.
 
-    ngspice's .lib reads the files of every section of the library to pick one, which takes 5 to 6 s of each
+    ngspice's .lib reads the files of every section of the library to pick one, which takes about 5 s of each
     run; the section's own lines take a fraction of a second and load the same models, as signoff's header does.
     """
     root = os.environ.get("PDK_ROOT")

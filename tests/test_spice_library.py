@@ -42,7 +42,7 @@ def kit_lib(corner):
 # Same models as the kit's .lib
 # ------------------------------------------------------------------------------
 
-# ngspice's .lib takes 5 to 6 s a run here, so two corners stand for the rest,
+# ngspice's .lib takes about 5 s a run here, so two corners stand for the rest,
 # whose sections differ only in the names of their files.
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_section_loads_the_models_of_the_kit_lib(corner, tmp_path, monkeypatch):
@@ -54,11 +54,14 @@ def test_section_loads_the_models_of_the_kit_lib(corner, tmp_path, monkeypatch):
     assert all(value != 0 for value in section.values())
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh"])
-def test_section_names_the_corners_own_files(corner):
+# Each section of the library, with the process of its transistors.
+SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs", "ll": "tt", "hh": "tt", "hl": "tt", "lh": "tt"}
+
+
+@pytest.mark.parametrize("corner, process", SECTIONS.items())
+def test_section_names_the_corners_own_files(corner, process):
     text = spice.library(corner)
-    assert f"parameters_fet_{corner if corner in ('tt', 'ss', 'ff', 'sf', 'fs') else 'tt'}.spice" in text
-    assert f"corners/{corner if corner in ('tt', 'ss', 'ff', 'sf', 'fs') else 'tt'}.spice" in text
+    assert f"parameters_fet_{process}.spice" in text and f"corners/{process}.spice" in text
     root = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
     for line in text.splitlines():
         if line.startswith(".include"):
