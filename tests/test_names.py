@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from bluprim import gallery, guardring, names, netlist
+from bluprim import floorplan, gallery, guardring, names, netlist
 from bluprim.devices.mos import transistor
 from bluprim.devices.rxhigh import resistor
 from bluprim.geometry import Canvas
@@ -128,3 +128,9 @@ def test_expansion_refuses_an_instance_past_the_longest_cell_name():
         netlist.expand(block(instance))
     assert f"line 2: {instance} (bp_mirror_n)" in str(caught.value)
     assert names.CELL_RULE in str(caught.value)
+
+
+@pytest.mark.parametrize("name", BAD + [TOO_LONG])
+def test_block_with_a_bad_name_is_refused_before_drawing(name, tmp_path, nothing_drawn):
+    with pytest.raises(names.NameRuleError):
+        floorplan.Block(name, tmp_path / "absent.spice", tmp_path / "absent_expanded.spice")
