@@ -167,6 +167,26 @@ def test_bias_op_judged_at_its_limits(runs, case, key, holds):
 
 
 # ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# The bench averages each reading over 10 us before 100 us and before 150 us,
+# and takes a reference as settled where the two agree within 0.1 % or 0.1 mV.
+# For VREF at 0.25 V the bound is 0.25 mV, which a ramp of 5 V/s crosses in
+# 50 us: 4.8 V/s stays 10 uV inside and 5.2 V/s lands 10 uV past, either way.
+@pytest.mark.parametrize("rate, holds", [(4.8, True), (5.2, False), (-4.8, True), (-5.2, False)])
+def test_bias_op_takes_a_reference_as_settled_within_its_bound(tmp_path, rate, holds):
+    netlist = variant(tmp_path, (r"^Vref\s.*$", f"Bref     VREF     VSS       V = 0.25 + {rate} * time"))
+    done = run(tmp_path, netlist)
+    if holds:
+        assert printed(done)["vref_v"] == pytest.approx(0.25 + rate * 145e-6, abs=2e-6)
+    else:
+        assert done.returncode != 0
+        assert "vref_v moved from" in done.stderr and "had not settled" in done.stderr
+        assert "vref_v" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
 

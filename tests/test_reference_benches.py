@@ -22,12 +22,12 @@ DEVICES = (CASES / "startup_devices.spice").read_text()
 ROWS = {"iref_line": ("iref.line_pct_per_v", "max")}
 
 
-def run(deck, standin, folder):
-    """A bench deck on a stand-in with ideal devices; its figures, or {} where the run fails."""
+def run(deck, standin, folder, after=""):
+    """A bench deck on a stand-in with ideal devices, then the lines after; its figures, or {} where the run fails."""
     lines = (BENCHES / deck).read_text().splitlines()
     text = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     try:
-        return run_ideal(standin + DEVICES + text, folder)
+        return run_ideal(standin + DEVICES + text + after, folder)
     except spice.SpiceError:
         return {}
 
@@ -53,6 +53,15 @@ def test_span_by_hand(tmp_path):
     found = run("itemp.sp", STANDIN, tmp_path)
     assert found["span_pct"] == pytest.approx(by_hand(STANDIN)["span_pct"], rel=1e-4)
     assert by_hand(STANDIN)["span_pct"] == pytest.approx(33.0)
+
+
+# The reference comes up at the corner's supply, but the line is read at 1.6,
+# 1.8 and 2.0 V whatever that supply, so a corner of 1.62 or 1.98 V reads the
+# same 1 %/V. signoff writes the corner's vdd after the deck as well.
+@pytest.mark.parametrize("vdd", ["1.62", "1.98"])
+def test_line_holds_its_levels_at_any_corner(tmp_path, vdd):
+    found = run("iref.sp", STANDIN, tmp_path, after=f"\n.param vdd={vdd}\n")
+    assert found["line_pct_per_v"] == pytest.approx(1.0, rel=1e-4)
 
 
 # A falling current reads as a negative line and the same span.

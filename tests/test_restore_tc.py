@@ -27,9 +27,9 @@ SCALE_COLD = 1.1719575    # -40 C, 1 + 0.16055 + 0.0114075
 CASE_LENGTHS = {"XR1": (15.16, 11.8248, 17.7668757), "XR2": (6.16, 4.8048, 7.2192582)}
 UNTOUCHED    = {"XM1": 4.0, "XR3": 9.66, "XM2": 2.0}
 
-# The bias reference holds 16 bodies, 4 of 15.16 um, 2 of 6.16 um and 10 of 9.66 um.
-BIAS_BODIES = 16
-BIAS_LENGTH = 4 * 15.16 + 2 * 6.16 + 10 * 9.66
+# The bias reference holds 22 bodies, 2 of 12.06 um, 8 of 13.54 um, 8 of 10.16 um and 4 of 8.41 um.
+BIAS_BODIES = 22
+BIAS_LENGTH = 2 * 12.06 + 8 * 13.54 + 8 * 10.16 + 4 * 8.41
 
 
 def restore(tmp_path, text=None, path=CASE, temp="125"):

@@ -2,10 +2,19 @@
 # bias_op.py                 Operating point of bias_ref and its start-up branch
 # ==============================================================================
 
-# The reference runs at the corner's vdd, loaded by nothing but bench copies
-# of the units and their cascodes, each drain held at vdd / 2 through an
-# ammeter. One more ammeter is spliced between VDD and the top device of the
-# start-up branch.
+# The reference powers up from a supply ramp and holds at the corner's vdd,
+# loaded by nothing but bench copies of the units and their cascodes, each
+# drain at vdd / 2 through an ammeter. One more ammeter is spliced between VDD
+# and the top device of the start-up branch.
+
+# The operating point is read as averages over the end of the hold, not by
+# Newton's method. The wide weak-inversion devices put milliamperes through
+# the xhigh_po bodies at its first iterations, where the kit's body model turns
+# its resistance negative or overflows, so the run starts with every node at
+# 0 V (uic) and lets the reference come up. Each reading averages WINDOW, which
+# also smooths the trapezoidal rule's alternation between points at a step
+# change, and must agree within SETTLED with its average WINDOW before, or the
+# run is void.
 
 import argparse
 import sys
@@ -13,12 +22,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench import ROOT, corner, instance, preamble, readings, report, simulate  # noqa: E402
+from bench import ROOT, BenchError, corner, instance, preamble, readings, report, simulate  # noqa: E402
 from bluprim import splice  # noqa: E402
 
 CELL      = "bias_ref"
 SCHEMATIC = ROOT / "build" / "spice" / "bias_ref.spice"
-READINGS  = ("startup_a", "vref_v", "vpt_v", "vpc_v", "vnc_v", "vnt_v", "iref_n_a", "iref_p_a")
+RAMP      = 10e-6          # s, supply ramp from 0 V
+EARLY     = 100e-6         # s, end of the window compared with the last
+STOP      = 150e-6         # s, end of the hold and of the last window
+WINDOW    = 10e-6          # s, length of each averaging window
+SETTLED   = 1e-3           # relative, or the floor below
+FLOOR     = {"a": 1e-10, "v": 1e-4}
+
+# Each reading with its probe, its unit the last letter of its name.
+PROBES = {"startup_a": "i(vstartup)", "vref_v": "v(vref)", "vpt_v": "v(vpt)", "vpc_v": "v(vpc)",
+          "vnc_v": "v(vnc)", "vnt_v": "v(vnt)", "iref_n_a": "i(vn_meter)", "iref_p_a": "i(vp_meter)"}
+READINGS = tuple(PROBES) + tuple(f"{name}_early" for name in PROBES)
 
 
 # ------------------------------------------------------------------------------
@@ -48,9 +67,13 @@ NODES = {"VDD": "vdd", "VSS": "0", "VPT": "vpt", "VPC": "vpc", "VNC": "vnc", "VN
 
 
 def deck(flat, vdd, header):
+    def window(suffix, end):
+        return "\n".join(f"meas tran {name}{suffix} avg {probe} from={end - WINDOW:g} to={end:g}"
+                          for name, probe in PROBES.items())
+
     return f"""{preamble("bias_op", header, "bias_op_cell.spice", vdd=vdd)}
-Vdd         vdd       0         {{vdd}}
-Vhalf       half      0         {{vdd / 2}}
+Vdd         vdd       0         pwl(0 0 {RAMP:g} {{vdd}})
+Vhalf       half      0         pwl(0 0 {RAMP:g} {{vdd / 2}})
 {instance("Xref", flat, NODES)}
 
 * Ammeter, positive from VDD into the start-up branch
@@ -67,19 +90,23 @@ Xp_cascode  p_drain   vpc       p_stack   vdd   sky130_fd_pr__pfet_01v8 w=2 l=1
 Vp_meter    p_drain   half      0
 
 .control
-op
-let startup_a = i(vstartup)
-let vref_v    = v(vref)
-let vpt_v     = v(vpt)
-let vpc_v     = v(vpc)
-let vnc_v     = v(vnc)
-let vnt_v     = v(vnt)
-let iref_n_a  = i(vn_meter)
-let iref_p_a  = i(vp_meter)
+tran 100n {STOP:g} 0 100n uic
+{window("_early", EARLY)}
+{window("", STOP)}
 print {' '.join(READINGS)}
 .endc
 .end
 """
+
+
+def settled(readings):
+    """The readings, once each agrees with its early value; a reference still moving is an error."""
+    for name in PROBES:
+        last, early = readings[name], readings[f"{name}_early"]
+        if abs(last - early) > max(SETTLED * abs(last), FLOOR[name[-1]]):
+            raise BenchError(f"{name} moved from {early:.6g} before {EARLY * 1e6:g} us to {last:.6g} before "
+                             f"{STOP * 1e6:g} us, so the reference had not settled")
+    return readings
 
 
 def figures(readings):
@@ -97,7 +124,7 @@ def measure(schematic):
     flat = spliced(run.netlist, schematic)
     (run.folder / "bias_op_cell.spice").write_text(flat.write())
     log = simulate(deck(flat, run.vdd, run.header), run.folder, "bias_op")
-    return run.vdd, figures(readings(log, READINGS))
+    return run.vdd, figures(settled(readings(log, READINGS)))
 
 
 def main(argv=None):

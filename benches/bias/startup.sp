@@ -2,8 +2,10 @@
 * startup.sp                 Start-up of bias_ref from supply ramps
 * ==============================================================================
 
-* The supply ramps from 0 V to vdd, and bias_ref starts from the operating
-* point at 0 V, the zero state of its loop. Runs of 10 us, 1 us and 1 ms
+* The supply ramps from 0 V to vdd, and bias_ref starts with every node at
+* 0 V (uic), the zero state of its loop. Newton's method at 0 V of supply
+* needs gmin stepping for this reference and can pass through points where an
+* xhigh_po body's modelled resistance overflows. Runs of 10 us, 1 us and 1 ms
 * ramps each go on 400 us past the ramp's end, and the currents at the last
 * time point are taken as final.
 
@@ -67,7 +69,7 @@ Vp_meter    p_drain   0         0
 .control
 
 * Ramp of 10 us
-tran 100n 410u 0 100n
+tran 100n 410u 0 100n uic
 
 * Final currents and 5 % bands
 let n_current = i(vn_meter)
@@ -93,7 +95,7 @@ end
 * Ramp of 1 us
 alterparam ramp = 1u
 reset
-tran 100n 401u 0 100n
+tran 100n 401u 0 100n uic
 
 * Final currents and 5 % bands
 let n_current = i(vn_meter)
@@ -115,7 +117,7 @@ end
 * Ramp of 1 ms, read from its end
 alterparam ramp = 1m
 reset
-tran 100n 1.4m 0 100n
+tran 100n 1.4m 0 100n uic
 
 * Final currents and 5 % bands
 let n_current = i(vn_meter)

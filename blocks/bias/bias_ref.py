@@ -11,12 +11,13 @@ STACK_GAP   = 1400      # between rows, beyond the n-well spacing
 PAIR_GAP    = 2000      # between the two parts of a row
 CHANNEL_GAP = 600       # a part's drawing to the nearest line
 
-# Rows from the bottom up, VREF's divider lowest and the core at the top
-COLUMN = [["xres_bottom"], ["xref_diode", "xsource_diode"], ["xres_top"], ["xnt_unit", "xsource_ref"],
-          ["xnt_cascode", "xsource_nc"], ["xres_nc"], ["xres_pc"], ["xsink_pc", "xpt_cascode"],
-          ["xstart_kick", "xpt_unit"], ["xstart_sense", "xstart_load1"], ["xstart_load2", "xstart_load3"],
-          ["xstart_load4", "xstart_load5"], ["xcore_n1", "xstart_load6"], ["xcore_p1", "xcore_p2"],
-          ["xcore_n2"], ["xcore_r"]]
+# Rows from the bottom up, VREF's resistor lowest and the core at the top
+COLUMN = [["xres_ref"], ["xsource_ref", "xsource_ref_cascode"], ["xnt_unit", "xnt_cascode"],
+          ["xsource_nc", "xsource_nc_cascode"], ["xres_nc"], ["xres_pc"], ["xpt_unit", "xpt_cascode"],
+          ["xsource_diode", "xsource_diode_cascode"], ["xsink_diode", "xsink_pc"], ["xstart_load1", "xstart_load2"],
+          ["xstart_load3", "xstart_load4"], ["xstart_load5", "xstart_load6"], ["xstart_kick", "xcore_follower"],
+          ["xstart_sense", "xcore_n1"], ["xcore_p1", "xcore_p2"], ["xcore_p1_cascode", "xcore_p2_cascode"],
+          ["xcore_cap", "xcore_n2"], ["xcore_r"], ["xcore_ctat"]]
 
 
 def draw(schematic, expanded, path):
