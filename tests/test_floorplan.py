@@ -294,13 +294,15 @@ def test_half_passes_the_layout_check(half, capsys):
     code = layoutcheck.main([str(half.gds), str(half.target)])
     out = capsys.readouterr().out
     assert code == 0, out
-    assert "144 MOS devices" in out and "128 MiM units" in out
+    assert "374 MOS devices" in out and "192 MiM units" in out and "1 resistor," in out
 
 
 @pytest.mark.parametrize("name", [
     "xreplica",
     "xs_ccn",
-    "xaux",
+    "xaux_hold",
+    "xdegen",
+    "xstack_drive",
     "xs_in",
 ])
 def test_half_with_an_instance_left_out_fails(half, tmp_path, name):
@@ -308,6 +310,13 @@ def test_half_with_an_instance_left_out_fails(half, tmp_path, name):
     module = floorplan("ppaz_half")
     module.COLUMN = [row for row in ([other for other in row if other != name] for row in module.COLUMN) if row]
     with pytest.raises(FloorplanError, match=f"does not place {name}"):
+        module.draw(half.schematic, half.target, tmp_path / "ppaz_half.gds")
+
+
+def test_half_with_a_capacitor_left_out_fails(half, tmp_path):
+    module = floorplan("ppaz_half")
+    module.CAPACITORS = [name for name in module.CAPACITORS if name != "xstack_comp"]
+    with pytest.raises(FloorplanError, match="does not place xstack_comp"):
         module.draw(half.schematic, half.target, tmp_path / "ppaz_half.gds")
 
 
@@ -394,7 +403,7 @@ def test_reference_passes_the_layout_check(reference, capsys):
     code = layoutcheck.main([str(reference.gds), str(reference.target)])
     out = capsys.readouterr().out
     assert code == 0, out
-    assert "28 MOS devices" in out and "16 resistors" in out
+    assert "150 MOS devices" in out and "22 resistors" in out
 
 
 def test_resistor_heads_reach_their_own_sides(reference):

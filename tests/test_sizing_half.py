@@ -11,12 +11,15 @@ from pathlib import Path
 
 import pytest
 
-from bluprim import sizing, sizing_half
+from bluprim import sizing, sizing_half, tech
 from bluprim.sizing import SizingError
+
+from standins import command, header, printed
 
 ROOT      = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "spice" / "ppaz_half.spice"
 LOOP      = ROOT / "benches" / "ppaz" / "half_loop.sp"
+HALF_IQ   = ROOT / "benches" / "ppaz" / "half_iq.py"
 CONFIG    = ROOT / "signoff" / "ppaz.toml"
 GM_CLOSE  = 0.05         # first review R1
 
@@ -56,39 +59,63 @@ def standin():
 # Schematic against the sizing
 # ------------------------------------------------------------------------------
 
+def nets(text, instance):
+    """The nets of one instance in the half's own subcircuit, in its symbol's order."""
+    match = re.search(rf"^{instance} (.*) ppaz_half_{instance}$", text, re.M)
+    assert match, f"the half places no {instance}"
+    return tuple(match[1].split())
+
+
 def test_schematic_takes_the_pairs(sized):
     text = schematic()
     assert active(cell(text, "xmain"), "INP") == (sized.main, *sizing_half.MAIN_FINGER)
     assert active(cell(text, "xmain"), "INN") == (sized.main, *sizing_half.MAIN_FINGER)
-    assert active(cell(text, "xaux"), "INP") == (sized.aux, *sizing_half.AUX_FINGER)
-    assert active(cell(text, "xaux"), "INN") == (sized.aux, *sizing_half.AUX_FINGER)
+    assert active(cell(text, "xaux_ref"), "G") == (sized.aux, *sizing_half.AUX_FINGER)
+    assert active(cell(text, "xaux_hold"), "G") == (sized.aux, *sizing_half.AUX_FINGER)
+    assert nets(text, "xaux_ref") == ("FOLD_B", "VREF", "CS_AUX", "CS_AUX")
+    assert nets(text, "xaux_hold") == ("FOLD_A", "HOLD", "CS_AUX_HOLD", "CS_AUX_HOLD")
+
+
+def test_schematic_takes_the_degeneration():
+    text = schematic()
+    width, body, segments = sizing_half.DEGEN
+    sheet = (ROOT / "blocks" / "ppaz" / "ppaz_half.sch").read_text()
+    assert f"name=xdegen width={width:g} body={body:g} segments={segments}}}" in sheet
+    assert nets(text, "xdegen") == ("CS_AUX", "CS_AUX_HOLD", "VSS")
 
 
 def test_schematic_takes_the_currents(sized):
     text = schematic()
     assert active(cell(text, "xtail_main"), "G") == (sizing_half.MAIN_TAIL, *sizing_half.PMOS_UNIT)
-    assert active(cell(text, "xtail_aux"), "G") == (sized.aux_tail, *sizing_half.PMOS_UNIT)
+    assert active(cell(text, "xtail_aux"), "G") == (sized.aux_tail // 2, *sizing_half.PMOS_UNIT)
+    assert active(cell(text, "xtail_aux_hold"), "G") == (sized.aux_tail // 2, *sizing_half.PMOS_UNIT)
     assert active(cell(text, "xsink"), "INP") == (sized.sink, *sizing_half.NMOS_UNIT)
-    assert active(cell(text, "xstack_n_feed"), "G") == (sizing_half.STACK, *sizing_half.PMOS_UNIT)
-    assert active(cell(text, "xstack_p_feed"), "G") == (sizing_half.STACK, *sizing_half.NMOS_UNIT)
     for name in ("xcascode_a", "xcascode_b"):
         assert active(cell(text, name), "G") == (sizing_half.BRANCH, *sizing_half.NMOS_UNIT)
     for name in ("xtop_cascode_a", "xtop_cascode_b"):
         assert active(cell(text, name), "G") == (sizing_half.BRANCH, *sizing_half.PMOS_UNIT)
 
 
-def test_schematic_takes_the_output_stage():
+@pytest.mark.parametrize("name", list(sizing_half.STAGE))
+def test_schematic_takes_the_stage(name):
     text = schematic()
-    assert active(cell(text, "xout_n"), "G") == (sizing_half.OUTPUT_FINGERS, *sizing_half.NLOOP_FINGER)
-    assert active(cell(text, "xout_p"), "G") == (sizing_half.OUTPUT_FINGERS, *sizing_half.PLOOP_FINGER)
-    assert active(cell(text, "xout_cascode"), "G") == (sizing_half.OUTPUT_FINGERS, *sizing_half.PLOOP_FINGER)
-    assert active(cell(text, "xfloat_n"), "G") == (sizing_half.FLOATING, *sizing_half.NLOOP_FINGER)
-    assert active(cell(text, "xfloat_p"), "G") == (sizing_half.FLOATING, *sizing_half.PLOOP_FINGER)
+    kind, count, w, l, *wired = sizing_half.STAGE[name]
+    devices = cell(text, name)
+    assert {model for *_, model, _, _ in devices} == {tech.MODEL[f"{kind}_01v8"]}
+    assert active(devices, "G") == (count, w, l)
+    assert nets(text, name) == tuple(wired)
+
+
+def test_schematic_takes_the_output_switch():
+    count, w, l = sizing_half.SWITCH_OUT
+    devices = cell(schematic(), "xs_out")
+    assert active(devices, "PHI") == (count, w, l)
+    assert active(devices, "PHIB") == (count, w, l)
 
 
 def test_schematic_takes_the_capacitors(sized):
     sheet = (ROOT / "blocks" / "ppaz" / "ppaz_half.sch").read_text()
-    for name, array in (("xcc", sized.cc), ("xcc_null", sized.cc_null)):
+    for name, array in (("xcc", sized.cc), ("xcc_null", sized.cc_null), ("xstack_comp", sized.stack_comp)):
         match = re.search(rf"name={name} side=(\S+) pattern=(\S+)\}}", sheet)
         assert match, f"the schematic has no {name} with a side and a pattern"
         assert float(match[1]) == pytest.approx(array.side / 1000, abs=1e-9)
@@ -100,6 +127,18 @@ def test_quiescent_bench_takes_the_design_value(sized):
     words = shlex.split(benches["half_iq"]["command"])
     given = float(words[words.index("--quiescent-ua") + 1])
     assert given == pytest.approx(sized.quiescent * 1e6, abs=0.005)
+
+
+# The sizing's stage deck is the half without its switches and capacitors,
+# so the quiescent current bench on the schematic reads the same current.
+def test_stage_deck_reads_the_half_at_the_typical_corner(sized, tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    found = printed(command(HALF_IQ, "--quiescent-ua", f"{sized.quiescent * 1e6:.6g}", "--schematic", SCHEMATIC,
+                            VCM="0.3", HEADER=header(tmp_path), DIR=folder, NETLIST=SCHEMATIC, VDD="1.8"))
+    assert found["iq_ua"] == pytest.approx(sized.quiescent * 1e6, rel=0.002)
+    nominal = next(stage for stage in sized.stages if stage.corner.process == "tt")
+    assert found["share_pct"] == pytest.approx(100 * nominal.share, abs=0.2)
 
 
 def test_standin_cascodes_take_the_sizing_offset():
@@ -143,7 +182,8 @@ class Corner:
     vdd: float
 
 
-def point(name, process="ss", gm=60e-6, unit=1.0, ranges=50e-3, aux_gm=12e-6, sink=0.1, source=0.1, vsg=0.8):
+def point(name, process="ss", gm=60e-6, unit=1.0, ranges=50e-3, aux_gm=12e-6, sink=0.1, source=0.1, vsg=0.8,
+          degen=0.0):
     """A corner's figures made by hand, every choice given the same values."""
     return sizing_half.Point(
         Corner(name, process, 1.62), gm_main={count: gm * count / 4 for count in sizing_half.MAIN_CHOICES},
@@ -151,8 +191,7 @@ def point(name, process="ss", gm=60e-6, unit=1.0, ranges=50e-3, aux_gm=12e-6, si
         gm_aux={(tail, count): aux_gm for tail in sizing_half.AUX_TAIL_CHOICES for count in sizing_half.AUX_CHOICES},
         vsg_aux={}, range={(count, tail): ranges * tail / 4 for count in sizing_half.MAIN_CHOICES
                            for tail in sizing_half.AUX_TAIL_CHOICES},
-        sink_margin=sink, source_margin=source, tail_vdsat=0.1, iq=13e-6, iq_p=13e-6, floating=(1e-6, 1e-6),
-        unit=lambda side, unit=unit: unit)
+        sink_margin=sink, source_margin=source, tail_vdsat=0.1, degen=degen, unit=lambda side, unit=unit: unit)
 
 
 def test_bandwidth_is_gm_over_two_pi_c():
@@ -178,9 +217,9 @@ def test_main_fingers_refused_past_the_largest(order):
         sizing_half.main_fingers(points, 7e-12, 10, point("tt", "tt"))
 
 
-# Ranges scale with the tail: 50 mV at 4 units, so 3 units give 37.5 mV.
+# Ranges scale with the tail: 50 mV at 4 units, 75 mV at 6.
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("least, expected", [(37.4e-3, 3), (37.6e-3, 4)])
+@pytest.mark.parametrize("least, expected", [(49.9e-3, 4), (50.1e-3, 6)])
 def test_auxiliary_tail_least_over_the_corners(order, least, expected):
     points = [point("tt", "tt", ranges=60e-3), point("ff_cold")][::order]
     assert sizing_half.auxiliary_tail(points, 4, least) == expected
@@ -218,10 +257,58 @@ def test_main_tail_margin_from_the_common_mode():
         sizing_half.check_margins([point("ss_hot", vsg=1.171)], 4)
 
 
+# 30 uS degenerated by half of 50 kohm: 1 / (33.33 + 25) kohm is 17.14 uS.
+def test_auxiliary_gm_degenerated_by_half_the_resistor():
+    found = point("tt", "tt", aux_gm=30e-6, degen=50e3)
+    assert sizing_half.degenerated(found, 4, 2) == pytest.approx(17.143e-6, rel=1e-4)
+    assert sizing_half.ratio(found, 4, 4, 2) == pytest.approx(60e-6 / 17.143e-6, rel=1e-4)
+
+
+# 24 uS on 60 uS of main gm: half of 50 kohm gives 1 / (41.67 + 25) kohm = 15 uS, a ratio of 4.0.
+@pytest.mark.parametrize("degen, holds", [(50e3 * 1.002, True), (50e3 * 0.998, False)])
+def test_auxiliary_ratio_counts_the_degeneration(degen, holds):
+    points = [point("tt", "tt", aux_gm=12e-6), point("ss_hot", aux_gm=24e-6, degen=degen)]
+    if holds:
+        assert sizing_half.auxiliary_fingers(points, 4, 4) == sizing_half.AUX_CHOICES[0]
+    else:
+        with pytest.raises(SizingError, match="within 4 to 6"):
+            sizing_half.auxiliary_fingers(points, 4, 4)
+
+
+def stage(iq=9e-6, iq_p=9e-6, floating=(1e-6, 1e-6)):
+    return sizing_half.Stage(Corner("tt", "tt", 1.8), iq=iq, iq_p=iq_p, floating=floating, out=0.3)
+
+
 def test_stage_that_did_not_settle_fails():
-    unsettled = dataclasses.replace(point("tt", "tt"), iq_p=13.2e-6)
     with pytest.raises(sizing.spice.SpiceError, match="did not settle"):
-        sizing_half.check_stage([unsettled])
+        sizing_half.check_stage([stage(), stage(iq_p=9.1e-6)])
+
+
+@pytest.mark.parametrize("floating", [(0.0, 1e-6), (1e-6, -1e-9)])
+def test_stage_with_a_floating_device_off_fails(floating):
+    with pytest.raises(SizingError, match="carries no current at tt"):
+        sizing_half.check_stage([stage(floating=floating)])
+
+
+@pytest.mark.parametrize("floating", [(1.2e-6, 0.8e-6), (0.8e-6, 1.2e-6)])
+def test_stage_share_takes_the_lesser_in_either_order(floating):
+    assert stage(floating=floating).share == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_worst_is_the_highest_in_either_order(order):
+    resistance = list({("ss", 0.3): 336.0, ("ss", 1.32): 1110.0, ("ff", 1.32): 810.0}.items())[::order]
+    assert sizing_half.worst_switch(dict(resistance)) == (1110.0, "ss", 1.32)
+
+
+def test_switch_read_nowhere_fails():
+    with pytest.raises(SizingError, match="at no crossing"):
+        sizing_half.worst_switch({})
+
+
+def test_switch_of_another_length_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="not the 0.15 um"):
+        sizing_half.read_switch(tmp_path, size=(6, 1.0, 0.5))
 
 
 def test_typical_corner_needed():
@@ -231,7 +318,8 @@ def test_typical_corner_needed():
 
 def test_report_names_every_size(sized):
     text = sizing_half.report(sized)
-    for word in ("main pair", "auxiliary pair", "sinks", "Cc ", "Cc_null", "output stage"):
+    for word in ("main pair", "auxiliary pair", "degeneration", "sinks", "Cc ", "Cc_null", "stack comp",
+                 "output stage", "S_out at 125 C and 1.62 V"):
         assert word in text
     assert f"{sized.quiescent * 1e6:.2f} uA" in text
     assert math.isfinite(sized.quiescent) and sized.quiescent > 0

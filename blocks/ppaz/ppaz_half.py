@@ -20,21 +20,21 @@ EDGE_GAP      = 1000      # lowest part to the bottom edge
 # Rows of the column, from the bottom edge, which faces ppaz_azswitch, upwards.
 # The auxiliary pair sits lowest, so that HOLD leaves the block at once. Two
 # parts share a row where each can take all its tracks to its own channel.
-COLUMN = [["xaux"], ["xtail_aux", "xtail_main"], ["xs_null"], ["xs_in"], ["xmain"], ["xsink"],
-          ["xcascode_a", "xcascode_b"], ["xtop_cascode_a", "xtop_cascode_b"], ["xtop"],
-          ["xstack_p_feed", "xstack_p_feed_cascode"], ["xstack_p_low", "xreplica"], ["xstack_p_high", "xfloat_p"],
-          ["xfloat_n", "xstack_n_high"], ["xstack_n_low", "xstack_n_feed_cascode"], ["xstack_n_feed", "xout_n"],
-          ["xout_cascode", "xout_p"], ["xs_out"], ["xs_cc"], ["xs_ccn"]]
+COLUMN = [["xaux_hold", "xaux_ref"], ["xtail_aux_hold", "xtail_aux"], ["xdegen", "xtail_main"], ["xs_null"],
+          ["xs_in"], ["xmain"], ["xsink"], ["xcascode_a", "xcascode_b"], ["xtop_cascode_a", "xtop_cascode_b"], ["xtop"],
+          ["xstack_sense_load", "xstack_drive_load"], ["xstack_sense", "xstack_drive"], ["xreplica", "xstack_n_feed"],
+          ["xstack_p_low"], ["xstack_p_high"], ["xfloat_p"], ["xfloat_n", "xstack_n_high"], ["xstack_n_low"],
+          ["xout_n"], ["xout_cascode"], ["xout_p"], ["xs_out"], ["xs_cc"], ["xs_ccn"]]
 PAIR_GAP = 2000           # between the two parts of a row
 
 # Capacitors left of the column, from the top down
-CAPACITORS = ["xcc", "xcc_null"]
+CAPACITORS = ["xcc", "xcc_null", "xstack_comp"]
 
 # Ports that leave by the bottom edge, the rest by the right-hand channel
 BOTTOM_PORTS = ["HOLD", "HALF_OUT"]
 
 # Nets that the left-hand channel gathers for the capacitors
-LEFT_NETS = {"HOLD", "OUT", "CC_PLATE", "GATE_N", "CCN_PLATE"}
+LEFT_NETS = {"HOLD", "OUT", "CC_PLATE", "GATE_N", "CCN_PLATE", "SENSE", "STACK_P"}
 
 
 # ------------------------------------------------------------------------------
@@ -53,8 +53,6 @@ def draw(schematic, expanded, path):
     left, right, slots = column.left, column.right, column.slots
 
     def prefer(part, port, net):
-        if part.instance.name == "xaux":
-            return "left" if net == "HOLD" else "right"
         if net in LEFT_NETS:
             return "left"
         return "right" if net in port_nets else None
