@@ -15,7 +15,7 @@ SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
 XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks schematics pictures timing reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step
+.PHONY: all gallery blocks schematics pictures timing reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step study-supply-ends
 
 all: gallery blocks schematics pictures reports
 
@@ -147,6 +147,11 @@ study-phase-step: $(BUILD)/spice/ppaz_half.spice $(BUILD)/spice/ppaz_azswitch.sp
 	mkdir -p $(BUILD)/reports
 	$(PYTHON) benches/ppaz/phase_step.py --folder $(BUILD)/runs/phase_step --report $(BUILD)/reports/phase_step.txt.part
 	mv $(BUILD)/reports/phase_step.txt.part $(BUILD)/reports/phase_step.txt
+
+study-supply-ends: $(BUILD)/spice/ppaz_half.spice $(BUILD)/spice/bias_ref.spice $(BUILD)/package.stamp
+	mkdir -p $(BUILD)/reports
+	$(PYTHON) benches/ppaz/supply_ends.py --folder $(BUILD)/runs/supply_ends > $(BUILD)/reports/supply_ends.txt.part
+	mv $(BUILD)/reports/supply_ends.txt.part $(BUILD)/reports/supply_ends.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -225,3 +225,101 @@ below gives each in turn.
      - Covered for the benches that exist. The command bench
        azswitch_coupling writes no deck and prints the supply it ran at,
        and tests/test_ppaz_benches.py fails it when ``SIGNOFF_VDD`` is missing.
+
+4 Fourth review
+===============
+
+The amended plan was reviewed with the temperature and supply crossings of
+the built blocks' short benches on their schematics. Five faults were found,
+each at a corner's process and passives away from its own temperature and
+supply. The table below gives each in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Mend in the plan
+     - Test or run, and its state
+   * - U1
+     - The class-AB loop of L = 0.15 um devices holds its quiescent current
+       only where every loop device sees its partner's source-drain voltage.
+       The floating pfet's source-drain voltage follows the supply while its
+       stack partner is a diode, so the built half ran from 63 % low at tt,
+       -40 C, 1.62 V to 114 % high at ff, 125 C, 1.98 V, with 2 % of the
+       floating current in the floating pfet at ss, -40 C, 1.62 V.
+     - high
+     - The floating pfet's stack partner takes its drain from a copy of the
+       output nfet's gate level, so that both see the same source-drain
+       voltage, and a local loop sets the stack's gate instead of a diode,
+       so that the stack needs no feed cascode.
+     - Covered after extraction. The rows iq_cross and iq_share_cross of
+       signoff/ppaz.toml run the half's quiescent current bench at -40, 27
+       and 125 C and 1.62, 1.8 and 1.98 V at every corner. The quiescent
+       current stays within -20.3 and +23.7 % of its design value and each
+       floating device carries 38.9 % or more (ppaz_half datasheet, section
+       8). The local loop's phase margin of 55.3 to 68.9 degrees comes from a
+       study outside CI (unbuilt:bench_stack_loop).
+   * - U2
+     - The auxiliary pair of L = 2 um needs about 1.24 V of source-gate
+       voltage at ss, -40 C, so at 1.62 V its tail runs out of room before
+       the hold node reaches the top of its swing. The built half nulled
+       30 mV at ss, -40 C, 1.62 V and 34 mV at tt, -40 C, 1.62 V.
+     - high
+     - The auxiliary pair takes a lower source-gate voltage with its gm held
+       in the sizing's band, so that the null range of 40 mV holds at every
+       crossing.
+     - Covered after extraction. The auxiliary pair takes L = 0.5 um with a
+       degeneration resistor between its sources (ppaz_half datasheet,
+       section 4), and the row null_range_cross reads 42 mV or more at the
+       twelve crossings, least at ss, -40 C. The gm ratio at 125 C with the
+       resistor's coefficient restored is not run (unbuilt:crossings_study).
+   * - U3
+     - Lowering the typical supply total to meet the supply row at the
+       fast-hot crossing starves the slow-cold one. With the resistor's
+       coefficient restored, the unit current at ss, -40 C, 1.62 V with high
+       passives was about 0.6 of typical, and each main device gave 48 to
+       50 uS against the 52 uS that the unity-gain frequency needs there.
+     - medium
+     - The reference's current is flattened over temperature by a CTAT share
+       beside the PTAT current over R, and the main pair keeps its typical
+       current.
+     - Covered by a study outside CI and by a row. bias_ref's core takes a
+       CTAT share through xcore_ctat. With the coefficient restored its unit
+       current is 1.51 times typical at ff, 125 C, 1.98 V with low passives
+       and 0.75 times at ss, -40 C, 1.62 V with high passives. `make
+       study-supply-ends` gives 59.4 uS in the main devices at the slow-cold
+       end and forecasts 111.4 uA of supply at the fast-hot end (ppaz_half
+       datasheet, section 13). The row iref_window of signoff/bias.toml holds
+       the unit current within 0.61 to 1.9 uA at the twelve crossings after
+       extraction. The amplifier's idd and ugf rows are not built
+       (unbuilt:ppaz_amp).
+   * - U4
+     - S_out's bound of 1 kohm is loose where the loop is fastest. At ff,
+       125 C with low passives the gain-bandwidth product is about 3.6 MHz,
+       where 1 kohm with 10 pF costs about 13 degrees of phase margin.
+     - low
+     - S_out's on-resistance at 125 C and 1.62 V is stated in the half's
+       datasheet, and the phase-margin crossing rows decide its size.
+     - Partly covered. The half's datasheet gives S_out's on-resistance at
+       125 C and 1.62 V, 336 and 238 ohm at ss and ff with the output at
+       0.3 V and 1110 and 810 ohm at 1.32 V. The row half_pm_cross reads 77.5
+       degrees or more at the twelve crossings after extraction. The phase
+       margin rows of ppaz_amp are not built (unbuilt:ppaz_amp).
+   * - U5
+     - A shorter core pfet starts the reference in the cold but spreads its
+       current. In a reviewed core the current rose 28 % from 1.62 to 1.98 V
+       with L = 0.15 um, 12 % with L = 0.25 um and 3.5 % with L = 4 um.
+     - medium
+     - Core pfets of L = 0.25 to 0.5 um, and start-up and unit-current rows
+       at both temperatures and both supplies at every corner.
+     - Covered after extraction. The core pfets take L = 0.25 um as
+       self-cascodes. The rows startup_cross, startup_fast_cross,
+       startup_slow_cross and iref_window of signoff/bias.toml hold at the
+       twelve crossings, the copies settling within 16.3 us and carrying
+       0.849 to 1.191 uA. From 1.6 to 2.0 V the current rises 5.0 to 6.1 %/V
+       (iref_line, a stretch row, listed as unbuilt:bias_ref). The ratio of
+       the fast-hot to the slow-cold end is 1.30 without the coefficient and
+       2.02 with it.

@@ -58,7 +58,10 @@ check-gallery`) and every block (`make check-blocks`),
 `make reports` writes build/reports/, and `python3 -m pytest` runs the tests
 alone. `make study-phase-step` runs the phase-change study of ppaz_half and
 writes build/reports/phase_step.txt. It takes a few minutes and stays outside
-`make test`. `make timing` runs the clock bench at tt and draws
+`make test`. `make study-supply-ends` biases ppaz_half from bias_ref at the
+fast-hot and slow-cold ends of the supply current, with the resistor's
+temperature coefficient dropped and restored, and writes
+build/reports/supply_ends.txt. `make timing` runs the clock bench at tt and draws
 build/pictures/ppaz_clock_timing.svg.
 
 ## 3 Sign-off
