@@ -9,15 +9,15 @@ JOBS       ?= 2
 BUILD      := build
 CONFIGS    := primitives bias ppaz
 BLOCKS     := ppaz_azswitch ppaz_half ppaz_clock bias_ref
-SCHEMATICS := $(BLOCKS)
+SCHEMATICS := $(BLOCKS) ppaz_amp
 SOURCES    := $(shell find bluprim -name '*.py')
 SYMBOLS    := $(wildcard xschem/bluprim/*.sym)
 XSCHEM     := xschem -n -s -q -x -r --pipe --rcfile xschem/bluprim/xschemrc
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all gallery blocks schematics pictures timing reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step study-supply-ends
+.PHONY: all gallery blocks schematics symbols pictures timing reports check-layout check-gallery check-blocks test pytest pending tools clean study-phase-step study-supply-ends study-amp-tc
 
-all: gallery blocks schematics pictures reports
+all: gallery symbols blocks schematics pictures reports
 
 # ------------------------------------------------------------------------------
 # Set-up: Python packages, and patch for the planted faults
@@ -55,6 +55,8 @@ blocks: $(BLOCKS:%=$(BUILD)/gds/%.gds)
 
 schematics: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
+symbols: $(SCHEMATICS:%=$(BUILD)/symbols/bluprim/%.sym)
+
 pictures: $(BLOCKS:%=$(BUILD)/pictures/%.png)
 
 vpath %.sch blocks/ppaz blocks/bias
@@ -67,6 +69,13 @@ $(BUILD)/xschem/%.spice: %.sch $(SYMBOLS)
 	HOME=$(abspath $(BUILD)/xschem/$*) $(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' \
 	  -o $(BUILD)/xschem $< < /dev/null > $(BUILD)/xschem/$*.txt 2>&1 || { cat $(BUILD)/xschem/$*.txt; exit 1; }
 	test -s $@
+
+# The amplifier places the other blocks' symbols, and xschem netlists each
+# block's schematic as the subcircuit that its instances call.
+$(BUILD)/xschem/ppaz_amp.spice: $(BLOCKS:%=$(BUILD)/symbols/bluprim/%.sym) $(BLOCKS:%=%.sch)
+
+$(BUILD)/symbols/bluprim/%.sym: %.sch $(BUILD)/package.stamp $(SOURCES)
+	$(PYTHON) -m bluprim.cli symbols $(BUILD)/symbols/bluprim --block $<
 
 .SECONDARY: $(SCHEMATICS:%=$(BUILD)/xschem/%.spice) $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
@@ -147,6 +156,11 @@ study-phase-step: $(BUILD)/spice/ppaz_half.spice $(BUILD)/spice/ppaz_azswitch.sp
 	mkdir -p $(BUILD)/reports
 	$(PYTHON) benches/ppaz/phase_step.py --folder $(BUILD)/runs/phase_step --report $(BUILD)/reports/phase_step.txt.part
 	mv $(BUILD)/reports/phase_step.txt.part $(BUILD)/reports/phase_step.txt
+
+study-amp-tc: $(BUILD)/spice/ppaz_amp.spice $(BUILD)/package.stamp
+	mkdir -p $(BUILD)/reports
+	$(PYTHON) benches/ppaz/amp_tc.py --folder $(BUILD)/runs/amp_tc > $(BUILD)/reports/amp_tc.txt.part
+	mv $(BUILD)/reports/amp_tc.txt.part $(BUILD)/reports/amp_tc.txt
 
 study-supply-ends: $(BUILD)/spice/ppaz_half.spice $(BUILD)/spice/bias_ref.spice $(BUILD)/package.stamp
 	mkdir -p $(BUILD)/reports

@@ -22,8 +22,10 @@ def main(argv=None):
     expand = commands.add_parser("expand", help="expand the bluprim symbols of an xschem netlist into kit devices")
     expand.add_argument("source", help="netlist as xschem wrote it")
     expand.add_argument("target", help="netlist to write")
-    symbols = commands.add_parser("symbols", help="write the xschem symbol of every bluprim primitive")
+    symbols = commands.add_parser("symbols", help="write the xschem symbol of every bluprim primitive, or of blocks")
     symbols.add_argument("folder", nargs="?", default="xschem/bluprim", help="folder for NAME.sym")
+    symbols.add_argument("--block", action="append", default=[], metavar="SCHEMATIC",
+                         help="a block's schematic, whose symbol is written in place of the primitives'")
     args = parser.parse_args(argv)
 
     if args.command == "gallery":
@@ -39,7 +41,13 @@ def main(argv=None):
         except netlist.NetlistError as error:
             parser.exit(1, f"bluprim expand: {error}\n")
     elif args.command == "symbols":
-        netlist.write_symbols(args.folder)
+        try:
+            if args.block:
+                netlist.write_block_symbols(args.folder, args.block)
+            else:
+                netlist.write_symbols(args.folder)
+        except netlist.NetlistError as error:
+            parser.exit(1, f"bluprim symbols: {error}\n")
     return 0
 
 

@@ -378,11 +378,11 @@ PIN_TEXT     = 0.15
 NAME_TEXT    = 0.2
 
 
-def symbol_text(symbol):
-    """The .sym file of a symbol: a box with its pins in port order, netlisted as one subcircuit call."""
-    if unknown := [at for at in symbol.sides if at not in SIDES]:
-        raise NetlistError(f"{symbol.name} puts a pin on the side {unknown[0]!r}; the sides are {' '.join(SIDES)}")
-    on = {side: [port for port, at in zip(symbol.ports, symbol.sides) if at == side] for side in SIDES}
+def drawing(name, ports, sides, directions, attributes):
+    """The box, pins and texts of a symbol, with its pins in port order."""
+    if unknown := [at for at in sides if at not in SIDES]:
+        raise NetlistError(f"{name} puts a pin on the side {unknown[0]!r}; the sides are {' '.join(SIDES)}")
+    on = {side: [port for port, at in zip(ports, sides) if at == side] for side in SIDES}
     rows = max(len(on["l"]), len(on["r"]), 1)
     half_width = max(HALF_WIDTH, RAIL_PITCH * max(len(on["t"]), len(on["b"])) + RAIL_PITCH // 2)
     half_height = max((rows - 1) * PIN_PITCH // 2 + PIN_PITCH, 2 * PIN_PITCH + PIN_PITCH // 2)
@@ -398,37 +398,21 @@ def symbol_text(symbol):
     for n, port in enumerate(on["b"]):
         place[port] = (half_width - RAIL_PITCH // 2 - n * RAIL_PITCH, half_height + STUB)
 
-    values = " ".join(f"{attribute.name}=@{attribute.name}" for attribute in symbol.attributes)
-    defaults = " ".join(f"{attribute.name}={attribute.default}" for attribute in symbol.attributes)
-    rule = "* " + "=" * 78
-    lines = [
-        "v {" + HEADER,
-        rule,
-        f"* {symbol.name + '.sym':<27}{symbol.description}",
-        rule,
-        "* Written by `bluprim symbols` from the symbol table in bluprim.netlist.",
-        "}",
-        "G {}",
-        f'K {{type=primitive\nformat="@name @pinlist {symbol.name} {values}"\ntemplate="name=x1 {defaults}"}}',
-        "V {}",
-        "S {}",
-        "E {}",
-    ]
-
     # Box and pins
+    lines = []
     corners = [(-half_width, -half_height), (half_width, -half_height), (half_width, half_height), (-half_width, half_height)]
     for (x1, y1), (x2, y2) in zip(corners, corners[1:] + corners[:1]):
         lines.append(f"L 4 {x1:g} {y1:g} {x2:g} {y2:g} {{}}")
-    for port, side in zip(symbol.ports, symbol.sides):
+    for port, side in zip(ports, sides):
         x, y = place[port]
         inner = {"l": (x + STUB, y), "r": (x - STUB, y), "t": (x, y + STUB), "b": (x, y - STUB)}[side]
         lines.append(f"L 4 {x:g} {y:g} {inner[0]:g} {inner[1]:g} {{}}")
-    for port in symbol.ports:
+    for port, direction in zip(ports, directions):
         x, y = place[port]
-        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir=inout}}")
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir={direction}}}")
 
     # Pin names inside the box
-    for port, side in zip(symbol.ports, symbol.sides):
+    for port, side in zip(ports, sides):
         x, y = place[port]
         text = {
             "l": f"{x + STUB + 5:g} {y:g} 0 0 {PIN_TEXT} {PIN_TEXT} {{layer=7 vcenter=true}}",
@@ -440,11 +424,32 @@ def symbol_text(symbol):
 
     # Instance name above, symbol in the middle, attributes below
     lines.append(f"T {{@name}} {-half_width:g} {-half_height - 25:g} 0 0 {NAME_TEXT} {NAME_TEXT} {{}}")
-    lines.append(f"T {{{symbol.name}}} 0 0 0 0 {NAME_TEXT} {NAME_TEXT} {{hcenter=true vcenter=true}}")
-    for n, attribute in enumerate(symbol.attributes):
+    lines.append(f"T {{{name}}} 0 0 0 0 {NAME_TEXT} {NAME_TEXT} {{hcenter=true vcenter=true}}")
+    for n, attribute in enumerate(attributes):
         y = half_height + STUB + 5 + n * 15 if on["b"] else half_height + 5 + n * 15
-        lines.append(f"T {{{attribute.name}=@{attribute.name}}} {-half_width:g} {y:g} 0 0 {PIN_TEXT} {PIN_TEXT} {{layer=13}}")
-    return "\n".join(lines) + "\n"
+        lines.append(f"T {{{attribute}=@{attribute}}} {-half_width:g} {y:g} 0 0 {PIN_TEXT} {PIN_TEXT} {{layer=13}}")
+    return lines
+
+
+def heading(name, description, source):
+    """A symbol file's first lines: xschem's version and the ruled banner."""
+    rule = "* " + "=" * 78
+    return ["v {" + HEADER, rule, f"* {name + '.sym':<27}{description}", rule, f"* Written by `bluprim symbols` from {source}.", "}"]
+
+
+def symbol_text(symbol):
+    """The .sym file of a symbol: a box with its pins in port order, netlisted as one subcircuit call."""
+    values = " ".join(f"{attribute.name}=@{attribute.name}" for attribute in symbol.attributes)
+    defaults = " ".join(f"{attribute.name}={attribute.default}" for attribute in symbol.attributes)
+    lines = heading(symbol.name, symbol.description, "the symbol table in bluprim.netlist") + [
+        "G {}",
+        f'K {{type=primitive\nformat="@name @pinlist {symbol.name} {values}"\ntemplate="name=x1 {defaults}"}}',
+        "V {}",
+        "S {}",
+        "E {}",
+    ]
+    names = [attribute.name for attribute in symbol.attributes]
+    return "\n".join(lines + drawing(symbol.name, symbol.ports, symbol.sides, ["inout"] * len(symbol.ports), names)) + "\n"
 
 
 def write_symbols(folder):
@@ -453,3 +458,84 @@ def write_symbols(folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     for symbol in SYMBOLS.values():
         (Path(folder) / f"{symbol.name}.sym").write_text(symbol_text(symbol))
+
+
+# ------------------------------------------------------------------------------
+# Schematic entry: block symbols
+# ------------------------------------------------------------------------------
+
+PIN_KINDS = {"ipin": "in", "opin": "out", "iopin": "inout"}
+PIN_LINE  = re.compile(r"^C \{(ipin|opin|iopin)\.sym\}.*\{(.*)\}\s*$")
+BANNER    = re.compile(r"^\*\s+(\S+)\.sch\s+(\S.*?)\s*$")
+LABEL     = re.compile(r"(?:^|\s)lab=(\S+)")
+
+
+@dataclasses.dataclass(frozen=True)
+class Block:
+    """A block schematic as a symbol sees it: its ports and their directions in the schematic's order."""
+
+    name: str
+    description: str
+    pins: tuple
+    schematic: str      # as found on xschem's library path, FOLDER/NAME.sch
+
+    @property
+    def ports(self):
+        return [port for port, _ in self.pins]
+
+    @property
+    def directions(self):
+        return [direction for _, direction in self.pins]
+
+    @property
+    def sides(self):
+        """Supplies on the rails, inputs on the left, outputs and other ports on the right."""
+        rails = {"VDD": "t", "VSS": "b"}
+        return [rails.get(port, "l" if direction == "in" else "r") for port, direction in self.pins]
+
+
+def read_block(path):
+    """The Block of an xschem schematic, from its banner and its pin symbols in file order."""
+    from pathlib import Path
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path} cannot be read: {error.strerror}") from None
+    banner = next((found for line in text.splitlines() if (found := BANNER.match(line))), None)
+    if banner is None or banner[1] != path.stem:
+        raise NetlistError(f"{path} has no banner line naming {path.stem}.sch and its description")
+    pins = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not (pin := PIN_LINE.match(line)):
+            continue
+        label = LABEL.search(pin[2])
+        if label is None or not NAME.fullmatch(label[1]):
+            raise NetlistError(f"{path}, line {number}: a {pin[1]} without a port name that SPICE reads as one word")
+        if label[1] in [port for port, _ in pins]:
+            raise NetlistError(f"{path}, line {number}: the port {label[1]} is placed twice")
+        pins.append((label[1], PIN_KINDS[pin[1]]))
+    if not pins:
+        raise NetlistError(f"{path} places no ipin, opin or iopin, so its block has no ports")
+    return Block(path.stem, banner[2], tuple(pins), f"{path.parent.name}/{path.name}")
+
+
+def block_text(block):
+    """The .sym file of a block: xschem netlists its schematic as the subcircuit that each instance calls."""
+    lines = heading(block.name, block.description, f"the ports of {block.schematic}") + [
+        "G {}",
+        f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\nschematic={block.schematic}}}',
+        "V {}",
+        "S {}",
+        "E {}",
+    ]
+    return "\n".join(lines + drawing(block.name, block.ports, block.sides, block.directions, [])) + "\n"
+
+
+def write_block_symbols(folder, schematics):
+    """Write the .sym file of each block schematic into folder."""
+    from pathlib import Path
+    blocks = [read_block(schematic) for schematic in schematics]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for block in blocks:
+        (Path(folder) / f"{block.name}.sym").write_text(block_text(block))

@@ -32,7 +32,9 @@ stands in the project.
        main gm within 5 % of the gm at ppaz_half's own operating point at
        the three corners, and the half_loop bench reads 1.49 MHz or more on
        the schematic and 1.45 MHz or more after extraction. ppaz_amp's loop
-       benches are not built (unbuilt:bench_loop).
+       bench reads 1.306 MHz or more on its schematic at the three corners
+       and at the twelve crossings (ppaz_amp datasheet, sections 4 and 5).
+       The amplifier is not laid out yet (unbuilt:ppaz_amp).
    * - R2
      - The class-AB loop at L = 0.15 um ran away by drain-induced barrier
        lowering, and the supply current broke its limit at ff_cold.
@@ -43,8 +45,10 @@ stands in the project.
        after extraction at the three corners and at 1.62, 1.8 and 1.98 V.
        With cascoded stack feeds it stays within -29.7 % and +27.0 %, the
        least margin at ff_cold and 1.62 V, and the floating share stays at
-       30.1 % or more. The supply bench is not built
-       (unbuilt:bench_supply).
+       30.1 % or more. ppaz_amp's supply bench reads 77.81 uA at ff_cold
+       and 86.90 uA or less at the twelve crossings on its schematic, and
+       112.39 uA at ff, 125 C, 1.98 V with low passives and the resistor's
+       coefficient restored (ppaz_amp datasheet, sections 4 to 6).
    * - R3
      - The auxiliary tail was too small to cancel the offset it must null.
      - DC sweep of the nulling loop with 25 mV either way at the main input,
@@ -115,8 +119,11 @@ for the plan. Each rule now stands in the open item of the part it governs.
      - Partly covered. The half_loop bench sets the amplifying half's hold
        node through 1e12 H on a 7.5 pF bench capacitor, and reads 98.1 dB or
        more after extraction. The row hold_coupling reads 0 fF from HALF_OUT
-       and OUT to HOLD in the extracted half. ppaz_amp's loop benches are not
-       built (unbuilt:bench_loop).
+       and OUT to HOLD in the extracted half. ppaz_amp's loop bench leaves
+       the amplifying half's hold net floating from 1 Hz up through 1e12 H,
+       and reads its gain from the clocked circuit, where the hold net floats
+       on its own sampling cell, 95.90 dB or more on the schematic. The
+       amplifier's own coupling waits for its layout (unbuilt:ppaz_amp).
    * - S2
      - At a phase change the half that nulled joins OUT with its 7 pF Miller
        capacitor charged to the nulling level. With the half at 0.15 V and OUT
@@ -130,8 +137,9 @@ for the plan. Each rule now stands in the open item of the part it governs.
        build/reports/phase_step.txt from `make study-phase-step`, steps OUT
        by 1.06 to 2.68 mV as built. With one Cc and no switch it steps OUT by
        -85 to -99 mV for a difference of -150 mV, and at every difference by
-       1.35 to 1.60 times the charge-sharing estimate. The glitch bench of
-       ppaz_amp is not built (unbuilt:bench_glitch).
+       1.35 to 1.60 times the charge-sharing estimate. ppaz_amp's glitch
+       bench steps OUT by up to 12.99 mV on its schematic, against the
+       stretch row's 10 mV, for a cause not yet found (unbuilt:glitch).
 
 3 Third review
 ==============
@@ -181,8 +189,11 @@ below gives each in turn.
      - Partly covered. benches/bias/restore_tc.py scales the bodies of the
        extracted reference, and with the coefficient its unit current reads
        0.686 uA at -40 C and 1.900 uA at 125 C against 1.034 uA at 27 C
-       (datasheet of bias_ref, section 5). The amplifier's own supply and
-       loop runs at those temperatures wait for ppaz_amp (unbuilt:ppaz_amp).
+       (datasheet of bias_ref, section 5). `make study-amp-tc` runs
+       ppaz_amp's supply bench at 125 C and its loop bench at -40 C on its
+       schematic with the bodies scaled, and every row holds: 112.39 uA at
+       ff, 125 C, 1.98 V with low passives, and 1.293 MHz and 84.9 degrees
+       or more (ppaz_amp datasheet, section 6).
    * - T3
      - A gain read by AC analysis at 10 Hz counts the off sampling switch's
        channel conductance, about 1.9 pS at ff and 125 C, as a coupling to
@@ -194,8 +205,13 @@ below gives each in turn.
      - The gain rows come from a clocked bench in the inverting configuration
        at two output levels. Unity-gain frequency and phase margin stay on
        the AC probe.
-     - Open. The loop and gain benches of ppaz_amp are not built
-       (unbuilt:bench_loop).
+     - Covered on the schematic. ppaz_amp's loop bench reads each half's
+       gain with the clock running in the inverting configuration, from
+       two output levels over the settled part of the half's phase, 95.90 dB
+       or more at the three corners. tests/test_amp_benches.py reads a
+       stand-in's known gains back within 0.002 dB, and 72.04 dB where a
+       hold coupling limits it. The rows after extraction wait for the
+       amplifier's layout (unbuilt:ppaz_amp).
    * - T4
      - A nulling compensation capacitor left on the half's output shares its
        charge with Cc at every return to OUT, about 0.17 of the difference
@@ -213,7 +229,8 @@ below gives each in turn.
        that with the plan's phases GATE_N had neither capacitor for the
        20 ns gap, and a run of the study on those phases stepped OUT by -35
        to +78 mV, so S_cc and S_ccn close on the complements of the other
-       phase. The glitch bench is not built (unbuilt:bench_glitch).
+       phase. ppaz_amp's glitch bench misses its stretch row on the
+       schematic (unbuilt:glitch).
    * - T5
      - The plan said that a deck's own definition of vdd would run every
        corner at 1.8 V. signoff writes the corner's parameters after a deck
@@ -294,8 +311,11 @@ supply. The table below gives each in turn.
        end and forecasts 111.4 uA of supply at the fast-hot end (ppaz_half
        datasheet, section 13). The row iref_window of signoff/bias.toml holds
        the unit current within 0.61 to 1.9 uA at the twelve crossings after
-       extraction. The amplifier's idd and ugf rows are not built
-       (unbuilt:ppaz_amp).
+       extraction. On ppaz_amp's schematic the rows idd_cross and
+       ugf_a_cross hold at the twelve crossings, 86.90 uA at most and
+       1.306 MHz at least, and with the coefficient restored the supply
+       current reads 112.39 uA at the fast-hot end and the unity-gain
+       frequency 1.293 MHz at the slow-cold end.
    * - U4
      - S_out's bound of 1 kohm is loose where the loop is fastest. At ff,
        125 C with low passives the gain-bandwidth product is about 3.6 MHz,
@@ -306,8 +326,9 @@ supply. The table below gives each in turn.
      - Partly covered. The half's datasheet gives S_out's on-resistance at
        125 C and 1.62 V, 336 and 238 ohm at ss and ff with the output at
        0.3 V and 1110 and 810 ohm at 1.32 V. The row half_pm_cross reads 77.5
-       degrees or more at the twelve crossings after extraction. The phase
-       margin rows of ppaz_amp are not built (unbuilt:ppaz_amp).
+       degrees or more at the twelve crossings after extraction. On ppaz_amp's
+       schematic the rows pm_a_cross and pm_b_cross read 77.0 degrees or
+       more at the twelve crossings, least at ff, -40 C, 1.62 V.
    * - U5
      - A shorter core pfet starts the reference in the cold but spreads its
        current. In a reviewed core the current rose 28 % from 1.62 to 1.98 V

@@ -2,6 +2,7 @@
 # standins.py                Rows, stand-ins and runs shared by bench tests
 # ==============================================================================
 
+import cmath
 import math
 import os
 import re
@@ -35,6 +36,20 @@ def number(word):
     match = VALUE.fullmatch(word)
     assert match, f"{word} is not a value"
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain by hand
+# ------------------------------------------------------------------------------
+
+def crossing(gain):
+    """The frequency at which |T| falls through 1, by bisection from 1 Hz to 1 GHz, and the phase margin there."""
+    low, high = 1.0, 1e9
+    assert abs(gain(low)) > 1 > abs(gain(high)), "the hand loop gain should cross 0 dB once in the sweep"
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return low, 180 + math.degrees(cmath.phase(gain(low)))
 
 
 # ------------------------------------------------------------------------------

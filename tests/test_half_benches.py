@@ -2,7 +2,6 @@
 # test_half_benches.py       Benches of ppaz_half against known answers
 # ==============================================================================
 
-import cmath
 import math
 import re
 from pathlib import Path
@@ -11,7 +10,7 @@ import pytest
 
 from bluprim import spice
 
-from standins import number, specs, spliced
+from standins import crossing, number, specs, spliced
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "ppaz"
@@ -110,16 +109,6 @@ def loop_gain(half, switch, frequency, nulling=False, cload=CLOAD):
     if "gout" in half:
         gm = gm / (1 / half["rmid"] + s * half["cmid"]) * half["gout"]
     return gm / output * through
-
-
-def crossing(gain):
-    """The frequency at which |T| falls through 1, by bisection from 1 Hz to 1 GHz, and the phase margin there."""
-    low, high = 1.0, 1e9
-    assert abs(gain(low)) > 1 > abs(gain(high)), "the hand loop gain should cross 0 dB once in the sweep"
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    return low, 180 + math.degrees(cmath.phase(gain(low)))
 
 
 def by_hand(half, switch=None, cload=CLOAD):

@@ -14,7 +14,8 @@ of a Low-power Precision Op Amp with Ping-pong Autozero Architecture". Its
 neighbour is a beta-multiplier current reference on res_xhigh_po. Of the
 amplifier, the sampling path ppaz_azswitch, the amplifier half ppaz_half and
 the clock ppaz_clock are built through layout, and so is the reference
-bias_ref.
+bias_ref. The amplifier ppaz_amp, which holds them, is built as a schematic
+of their symbols and is held to its rows there until it is laid out.
 
 ## 2 Use
 
@@ -23,7 +24,7 @@ what it needs on a fresh machine.
 
 | Command | Set-up | Action |
 |---------|--------|--------|
-| `make` | the bluprim package and klayout, by pip | builds every view of every cell under build/: GDS, schematic netlists, block pictures, the two sizing reports and the equation-check report |
+| `make` | the bluprim package and klayout, by pip | builds every view of every cell under build/: GDS, schematic netlists, block symbols, block pictures, the two sizing reports and the equation-check report |
 | `make test` | pytest by pip, and patch from Debian's packages after reading the package lists | runs the pytest suite, the layout check and the three `signoff run` configurations, then prints signoff/pending |
 
 The `bluprim` command also serves alone. Its subcommands are listed in the
@@ -35,9 +36,12 @@ table below.
 | `bluprim check-layout GDS NETLIST` | the layout check: MOS and MiM centroids, end dummies, switch dummies, and guard rings closed and tied to the body of every MOS and resistor inside |
 | `bluprim expand SOURCE TARGET` | expands the bluprim symbols of an xschem netlist into kit devices |
 | `bluprim symbols [FOLDER]` | writes the xschem symbols of xschem/bluprim from their table |
+| `bluprim symbols FOLDER --block SCH ...` | writes the xschem symbol of each block schematic from its ports, as make does into build/symbols/bluprim |
 
 A block is entered in xschem under blocks/, netlisted by xschem, expanded by
-`bluprim expand`, and drawn by its floorplan script from that netlist. The
+`bluprim expand`, and drawn by its floorplan script from that netlist. A
+block that holds other blocks places their symbols, and xschem netlists each
+placed block's schematic as the subcircuit that its instances call. The
 expansion names each primitive's cell after its enclosing subcircuit and its
 instance. Every primitive refuses a cell name that SPICE, Magic and GDS would
 not all read as one word before it draws anything. Such a name is a letter or
@@ -61,7 +65,9 @@ writes build/reports/phase_step.txt. It takes a few minutes and stays outside
 `make test`. `make study-supply-ends` biases ppaz_half from bias_ref at the
 fast-hot and slow-cold ends of the supply current, with the resistor's
 temperature coefficient dropped and restored, and writes
-build/reports/supply_ends.txt. `make timing` runs the clock bench at tt and draws
+build/reports/supply_ends.txt. `make study-amp-tc` runs ppaz_amp's supply
+bench at 125 C and its loop bench at -40 C, with the resistor's coefficient
+dropped and restored, and writes build/reports/amp_tc.txt. `make timing` runs the clock bench at tt and draws
 build/pictures/ppaz_clock_timing.svg.
 
 ## 3 Sign-off
@@ -109,8 +115,8 @@ The source folders are listed in the table below.
 | bluprim/ | the base modules (tech, geometry, pattern, the cell record, the guard ring, netlist, spice, the netlist splice, the two sizings, the equation check and the layout check), then devices and primitives, and at the top the gallery, the block floorplan with its routing channels, the picture and timing-diagram writers and the `bluprim` command |
 | blocks/ppaz/ | schematics and floorplan scripts of the amplifier's cells |
 | blocks/bias/ | schematic and floorplan script of the reference |
-| xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc |
-| benches/ | ngspice decks and command benches, one folder for each configuration, and bench.py with the steps that the command benches share |
+| xschem/bluprim/ | xschem symbols of the primitives, written by `bluprim symbols`, and their xschemrc, which also finds the block symbols under build/symbols |
+| benches/ | ngspice decks and command benches, one folder for each configuration, bench.py with the steps that the command benches share, and benches/ppaz/amp.py with those of the amplifier's benches |
 | signoff/ | configurations, locked limits and the open items |
 | tests/ | pytest tests, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design documents, among them the design review and the block datasheets |
