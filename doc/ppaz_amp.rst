@@ -105,7 +105,11 @@ poles and current (tests/test_amp_benches.py).
 
 The figures below come from `signoff sim signoff/ppaz.toml loop loop_held
 supply glitch -j 6` on the amplifier's schematic, which carries no wiring
-between the blocks. Each half's figures are given per corner in the table
+between the blocks, with ngspice's Sparse 1.3 solver. The configuration has
+since selected KLU, and a run of the loop, supply and glitch benches at tt
+and ss_hot with it read the same figures to the printed digits but two. At
+ss_hot the supply and glitch benches took the 3 us ramp (section 7), and the
+glitch step read -5.49 mV for half A and the supply current 53.33 uA. Each half's figures are given per corner in the table
 below. The limits are 80 dB of gain, 1 MHz, 55 degrees and 150 uA of supply
 current.
 
@@ -125,21 +129,20 @@ as it moves from the nulling level to OUT. The input difference at OUT = vcm
 less 0.1 V is 0.24 uV at tt, 1.71 uV at ss_hot and -0.70 to -0.96 uV at
 ff_cold, the systematic offset of the schematic without mismatch.
 
-The glitch row, a stretch row of +-10 mV, is missed. The step of OUT when
-half A takes over is 12.99 mV at tt, -6.35 mV at ss_hot and 12.78 mV at
-ff_cold, and when half B takes over 6.10, 5.18 and 7.81 mV. The whole step
-at tt builds up in the 73 ns gap between the ending phase's fall and the
-starting phase's rise, while neither half's S_out is closed. The incoming
-half's S_cc closes on the complement of the other phase, at the start of
-the gap, so its Cc already joins its inner node to OUT while its S_null has
-opened and its S_in has not yet closed. Its main pair then answers the
-charge left on its floating non-inverting input, and the first stage's
-current runs through Cc into OUT. The phase-change study of the half alone
-drove its input switches from ideal phases and gave 1.54 to 2.92 mV
-(ppaz_half datasheet). A mend would keep the incoming half's non-inverting
-input driven through the gap, or shorten the gap, without giving back the
-capacitor that S_cc keeps on the inner node (Design review, section 3, item
-T4).
+The glitch row, a stretch row of +-10 mV, is missed. The step of OUT when half
+A takes over is 12.99 mV at tt, -6.35 mV at ss_hot and 12.78 mV at ff_cold,
+and when half B takes over 6.10, 5.18 and 7.81 mV. The whole step at tt builds
+up in the 73 ns gap between the ending phase's fall and the starting phase's
+rise, while neither half's S_out is closed. The incoming half's S_cc closes on
+the complement of the other phase, at the start of the gap, so its Cc already
+joins its inner node to OUT while its S_null has opened and its S_in has not
+yet closed. Its main pair then answers the charge left on its floating
+non-inverting input, and the first stage's current runs through Cc into OUT.
+The phase-change study of the half alone drove its input switches from ideal
+phases and gave 1.54 to 2.92 mV (ppaz_half datasheet, section 12). A mend
+would keep the incoming half's non-inverting input driven through the gap, or
+shorten the gap, without giving back the capacitor that S_cc keeps on the
+inner node (Design review, section 3, item T4).
 
 5 Crossings
 ===========
@@ -196,12 +199,12 @@ ss_hot     125    1.62   53.33, 69.66
 ss_hot     125    1.98   58.68, 76.36
 ff_cold    125    1.62   76.81, 100.02
 ff_cold    125    1.98   86.90, 112.39
-tt         -40    1.80                    2.103, 1.798   85.1, 84.9   114.34, 114.48
+tt         -40    1.80                    2.103, 1.799   85.1, 84.9   114.33, 114.46
 ss_hot     -40    1.62                    1.549, 1.293   88.5, 87.0   113.28, 113.39
-ff_cold    -40    1.98                    3.077, 2.665   85.4, 85.2   113.38, 113.53
+ff_cold    -40    1.98                    3.079, 2.666   85.4, 85.2   113.38, 113.54
 ========== ====== ====== ================ ============== ============ ==============
 
-Half B reads within 0.01 MHz, 0.02 degrees and 0.31 dB of half A at every
+Half B reads within 0.002 MHz, 0.02 degrees and 0.30 dB of half A at every
 point. Every row holds with the coefficient restored. The supply current
 at ff, 125 C, 1.98 V with low passives, 112.39 uA, lies within 1 % of the
 111.4 uA that the supply study of the two ends forecast from the branch
@@ -235,11 +238,12 @@ other start took the first.
 ===============
 
 tests/faults/cc_quarter.patch cuts each half's Cc from 36 MiM units to 9,
-a quarter, on a copy of the project. `signoff run signoff/ppaz.toml --only
-faults -j 4` judged it on the amplifier's schematic, where the loop bench
-read a phase margin of 35.7, 40.5 and 31.7 degrees for half A at tt,
-ss_hot and ff_cold against 55, with unity-gain frequencies of 4.18, 2.93 and
-6.24 MHz.
+a quarter, on a copy of the project, and signoff/ppaz.toml expects it to
+fail the row pm_a. `signoff run signoff/ppaz.toml --only faults -j 4`
+judged it on the amplifier's schematic and found it caught. The loop bench
+read a phase margin of 35.7, 40.5 and 31.7 degrees for half A at tt, ss_hot
+and ff_cold against 55, with unity-gain frequencies of 4.18, 2.93 and 6.24
+MHz.
 
 9 Open items
 ============

@@ -78,6 +78,10 @@ def held_deck(corner, half, nodesets, analysis, ramp_us=None):
     other = "b" if half == "a" else "a"
     hold = f"Rhold     hold_{half}    set       1k" if ramp_us else f"Lhold     hold_{half}    set       1e12"
     supply = f"pwl(0 0 {ramp_us}u {{vdd}})" if ramp_us else "{vdd}"
+
+    # KLU, which the configuration's options select, cannot place a .nodeset
+    # on a node whose matrix entry does not exist yet, and stops out of memory.
+    solver = ".option sparse" if nodesets else ""
     return f"""{preamble(f"amp_loop held {half}", run.header, "amp_loop_cell.spice", vdd=run.vdd, vcm=corner.vcm,
                          cload=corner.cload)}
 Vdd       vdd       0         {supply}
@@ -90,6 +94,7 @@ Cload     out       0         {{cload}}
 {hold}
 Ehold     set       0         hold_{other}    0  1
 {nodesets}
+{solver}
 .control
 set filetype=ascii
 {analysis}

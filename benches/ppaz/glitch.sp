@@ -15,7 +15,7 @@
 * started shows no step at all.
 
 * A floating node takes the charge of its opening switches, so the step hangs
-* on the time steps at the change (ppaz_half datasheet, phase-change study).
+* on the time steps at the change (ppaz_half datasheet, section 12).
 * At tt this deck read 13.32 and 6.25 mV for the changes to half A and half
 * B. With breakpoints 1 ns apart over 200 ns at each change it read 13.13
 * and 6.40 mV, with breakpoints 0.25 ns apart 13.56 and 6.51 mV, and at a
