@@ -78,11 +78,13 @@ stands in the project.
    * - R6
      - CI could not end within 60 minutes on two cores.
      - A timed `signoff run -j 2` of ppaz.toml with its faults.
-     - Partly covered. `signoff run signoff/ppaz.toml -j 2` took 178 s on
-       the sources of commit 5d8ea67, with the sampling path, the half and
-       the clock laid out, their rows judged after extraction at the three
-       corners and the planted fault caught. The amplifier's own benches are
-       not built (unbuilt:ppaz_amp).
+     - Partly covered. With ppaz_amp's loop, supply and glitch benches on
+       its schematic and its crossing rows, `signoff run signoff/ppaz.toml
+       -j 2` took about 38 minutes and the whole `.ci/run` 47 min 01 s wall,
+       84 CPU minutes, pinned to two cores on a clean clone of commit
+       94fa200. The half's null bench takes the most, about 3.4 CPU minutes
+       for each of its 15 runs with KLU. The offset and injection benches
+       are not built (unbuilt:bench_offset, unbuilt:bench_inject).
    * - R7
      - The layout check wanted every ring tied to a supply, but the input
        pairs' rings are tied to their common source.

@@ -106,12 +106,13 @@ poles and current (tests/test_amp_benches.py).
 The figures below come from `signoff sim signoff/ppaz.toml loop loop_held
 supply glitch -j 6` on the amplifier's schematic, which carries no wiring
 between the blocks, with ngspice's Sparse 1.3 solver. The configuration has
-since selected KLU, and a run of the loop, supply and glitch benches at tt
-and ss_hot with it read the same figures to the printed digits but two. At
-ss_hot the supply and glitch benches took the 3 us ramp (section 7), and the
-glitch step read -5.49 mV for half A and the supply current 53.33 uA. Each half's figures are given per corner in the table
-below. The limits are 80 dB of gain, 1 MHz, 55 degrees and 150 uA of supply
-current.
+since selected KLU. A run of the loop, supply and glitch benches at tt and
+ss_hot with it read every figure of the table below within its last printed
+digit. At ss_hot its supply and glitch benches took the 3 us ramp (section 7),
+and the glitch steps there read -5.49 and 5.16 mV. CI's run with KLU read half
+A's step at ff_cold as 13.23 mV. Each half's figures are given per corner in
+the table below. The limits are 80 dB of gain, 1 MHz, 55 degrees and 150 uA of
+supply current.
 
 ========== ========== ========== ========== ========== ========== ========== ==========
 Corner     Gain A     Gain B     UGF A      UGF B      PM A       PM B       Supply
@@ -185,6 +186,7 @@ the three corners' processes, passives and supplies, on the amplifier's
 schematic as built and on a copy whose 23 bodies are scaled in length by the
 coefficient (Design review, section 3, item T2), 0.780 at 125 C and 1.172 at
 -40 C. The supply bench's crossing row adds 1.62 and 1.98 V at 125 C. The
+study ran with Sparse 1.3, before the configuration selected KLU. The
 figures of build/reports/amp_tc.txt are given in the table below, each pair
 without the coefficient first.
 
