@@ -30,6 +30,13 @@ OUT       output    amplifier output, 10 pF load
 CLK       input     ping-pong clock, 10 kHz, 50 % duty, VSS to VDD
 ========= ========= ======================================================
 
+Every row holds at an input common mode of 0.3 V, the corners' vcm, with
+OUT at the same level except in the gain reading of section 3. The plan puts
+the upper end of the input range at VDD less the main pair's source-gate
+voltage and the tail's saturation voltage, about 0.39 V at ss, -40 C and
+1.62 V (Architecture, section 4.2). No bench holds the rows at any other
+input level, so no wider range is given, and none that reaches VSS.
+
 2 Blocks
 ========
 
@@ -123,27 +130,25 @@ ss_hot     95.90      95.93      1.306      1.306      101.6      101.6      53.
 ff_cold    113.38     113.46     3.079      3.077      85.4       85.4       77.81
 ========== ========== ========== ========== ========== ========== ========== ==========
 
-The gain is least at ss_hot, where the half's own loop bench read 95.2 dB
+These are the schematic's figures, and its sampling cells carry no wiring
+coupling. After extraction the hold-coupling ceiling of 90.8 to 92.4 dB
+(ppaz_half datasheet, section 11) bounds each half's gain. On the schematic
+the gain is least at ss_hot, where the half's own loop bench read 95.2 dB
 after extraction with its hold node on a bench capacitor. The clocked
-reading counts the coupling of each half's output to its floating hold node
-as it moves from the nulling level to OUT. The input difference at OUT = vcm
-less 0.1 V is 0.24 uV at tt, 1.71 uV at ss_hot and -0.70 to -0.96 uV at
+reading counts only the coupling that the schematic holds, that of the
+devices themselves, between each half's output and its floating hold node
+as it moves from the nulling level to OUT. The input difference at OUT =
+vcm less 0.1 V is 0.24 uV at tt, 1.71 uV at ss_hot and -0.70 to -0.96 uV at
 ff_cold, the systematic offset of the schematic without mismatch.
 
 The glitch row, a stretch row of +-10 mV, is missed. The step of OUT when half
 A takes over is 12.99 mV at tt, -6.35 mV at ss_hot and 12.78 mV at ff_cold,
-and when half B takes over 6.10, 5.18 and 7.81 mV. The whole step at tt builds
-up in the 73 ns gap between the ending phase's fall and the starting phase's
-rise, while neither half's S_out is closed. The incoming half's S_cc closes on
-the complement of the other phase, at the start of the gap, so its Cc already
-joins its inner node to OUT while its S_null has opened and its S_in has not
-yet closed. Its main pair then answers the charge left on its floating
-non-inverting input, and the first stage's current runs through Cc into OUT.
-The phase-change study of the half alone drove its input switches from ideal
-phases and gave 1.54 to 2.92 mV (ppaz_half datasheet, section 12). A mend
-would keep the incoming half's non-inverting input driven through the gap, or
-shorten the gap, without giving back the capacitor that S_cc keeps on the
-inner node (Design review, section 3, item T4).
+and when half B takes over 6.10, 5.18 and 7.81 mV. These are the schematic's
+figures. With ppaz_half extracted the step is several times larger, from the
+half's extracted parasitics and not from the non-overlap gap of the clock.
+The phase-change study of the half alone also ran on the schematic, with its
+input switches driven from ideal phases (ppaz_half datasheet, section 12).
+The mend stays open (unbuilt:glitch).
 
 5 Crossings
 ===========

@@ -480,8 +480,9 @@ ff_cold    2.92         -25.91       -123.14
 At 50 mV below OUT the half stepped by 1.86, 1.54 and 2.70 mV. Arrangements
 b and c lie within 0.87 to 1.99 times the hand estimates of the design
 review, section 3, item T4 and section 2, item S2. The study runs the MiM
-capacitors at the kit's typical capacitance at every corner, and the glitch
-row of ppaz_amp waits for the glitch bench.
+capacitors at the kit's typical capacitance at every corner. The glitch row
+of ppaz_amp is read by the amplifier's own glitch bench (ppaz_amp datasheet,
+section 4).
 
 13 Supply current over temperature
 ==================================
